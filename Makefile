@@ -1,0 +1,33 @@
+# ---------------------------------------------------------------------------
+# Makefile : ronmux8 views, tests and sign-off
+# ---------------------------------------------------------------------------
+
+ROOT    := $(CURDIR)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS   := ronmux_sw
+
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+
+.PHONY: all layout test tcltest signoff clean
+
+all: layout
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/cells/%.tcl layout/draw.tcl layout/build.tcl
+	@mkdir -p build/mag build/gds
+	cd build/mag && CELL=$* ROOT=$(ROOT) $(MAGIC) $(ROOT)/layout/build.tcl </dev/null >$*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	@test -s $@ || { echo "no $@ written; see build/mag/$*.log"; exit 1; }
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: layout
+	signoff run signoff/ronmux8.toml
+
+test: tcltest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,280 @@
+============================
+ronmux8 design review table
+============================
+
+1. Scope
+========
+
+This table keeps each failing case found in the reviews of the plan of
+ronmux8, with its fix and the test or run that covers it. Every finding of
+the first review has a fix, so none needs a reason for going without one.
+Corners are named by process, supply and temperature, as in ss_1v62_m40.
+
+Only the channel switch leaf ronmux_sw is built so far. The tests and runs
+named below are listed with their state in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Test or run
+     - What it measures
+     - State
+   * - sw_ron
+     - On-resistance of ronmux_sw over 0.1 to 1.7 V, as a transient after
+       an off phase
+     - exists
+   * - sw_track
+     - On-resistance at the end of a 5 us track
+     - exists
+   * - sw_off
+     - Coupling and leakage of the open switch
+     - exists
+   * - sw_stress
+     - Pair voltages of every device, held for 1 ns and at any instant
+     - exists
+   * - sw_op
+     - Operating-point cross-check of sw_ron with an ideal source at the
+       boosted gate voltage
+     - in progress
+   * - sw_refresh
+     - On-resistance after repeated en low pulses of minimum width
+     - in progress
+   * - drc, lvs, pex
+     - ronmux_sw under signoff run
+     - exist
+   * - Block benches
+     - ron, bbm, stress, settle, isolation, pedestal, capacitance, moscap,
+       droop and the power-up case
+     - not built
+   * - Own checks
+     - Sizing engine, extraction discount, MOS capacitor check, layout
+       check and their tcltest cases
+     - not built
+
+2. First review of the plan
+===========================
+
+The first review is the design review, section 1. Its twelve findings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 22 6 21 18 16
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Exists yet
+   * - R1
+     - Turn-on overstresses the switch NMOS.
+     - At ff_1v98_m40, with out at 0.1 V and a stiff 1.7 V on the new
+       input, the boost lifts the gate to about 3.4 V within 0.2 ns, while
+       out takes 1 to 2 ns to follow. Gate to drain reaches 2.3 to 3.1 V.
+     - high
+     - The channel closes in two phases, as a plain gate first and boosted
+       after a second delay (the architecture, section 2.1). The stress
+       limit is split into 2.0 V held for 1 ns and 2.2 V at any instant.
+     - Stress bench with stiff 0.1 V and 1.7 V sources and full-scale
+       turn-ons in both directions, at every corner.
+     - For the leaf, as sw_stress. The block stress bench is not built.
+   * - R2
+     - The cascode of the gate pull-down is overstressed for inputs above
+       VDD - Vth.
+     - At ss_1v62_m40 with 1.7 V in, the gate is at 3.08 V and a cascode
+       gated at vdd holds its source near 0.9 V. It sees 2.1 to 2.2 V for
+       hundreds of ns.
+     - high
+     - The bottom-plate switch is an nfet_01v8_lvt gated at vdd, which
+       limits the boost at high inputs. The pair voltages of every device
+       are tabulated before sizing (the architecture, section 2.1).
+     - Stress bench, and the pair-voltage table of the switch's design
+       note.
+     - For the leaf, as sw_stress. The pair-voltage table is not written
+       yet, and the block stress bench is not built.
+   * - R3
+     - The boost leaks away during a long track.
+     - At fs_1v62_125 a 0.42/0.15 um pfet_01v8 precharge device leaks 7 to
+       9.5 nA. A 70 fF boosted node then falls by 0.11 V/us, and a 3/6 um
+       gate reaches 1.83 kohm after about 4 us.
+     - high
+     - Devices on the boosted node have long channels, and en is low at
+       least once in every 5 us (the architecture, sections 1 and 2.1).
+     - On-resistance at the end of a 5 us track at the 125 C corners.
+     - For the leaf, as sw_track. The block ron bench is not built.
+   * - R4
+     - A channel selected from power-up is never boosted.
+     - With en high and sel = 3 from power-up at ss_1v62_m40, C_B never
+       charges and the channel measures 295 kohm to over 1 Mohm.
+     - high
+     - en is low for 20 ns after power-up, as the datasheet states, and
+       every bench starts with en low (the architecture, section 1).
+     - A power-up case of the block ron bench with en high, which shows
+       and documents the behaviour.
+     - No. It needs the decoder slice and the block.
+   * - R5
+     - A DC or operating-point bench cannot see the bootstrap.
+     - C_B is open at DC, so an operating point of a 3/6 um gate reads
+       about 270 kohm at ss_1v62_m40 although the circuit meets 1 kohm.
+     - medium
+     - On-resistance is measured in a transient, with a +-20 uA step once
+       out has settled (the architecture, section 6.2).
+     - Transient on-resistance bench, checked at one point against an
+       operating-point sweep with an ideal source at the boosted gate
+       voltage.
+     - For the leaf, sw_ron exists and sw_op is in progress. The block ron
+       bench is not built.
+   * - R6
+     - The on-resistance tables use the wrong gate drive.
+     - Ground-referenced capacitance on the boosted node gives a drive of
+       alpha * VDD - beta * Vin. With beta = 0.06 at ss_1v62_m40 the gate
+       measures 307 ohm at 1.7 V against 265 ohm predicted, outside the
+       15 % agreement.
+     - medium
+     - The gate drive is taken from a transient of the drawn switch at each
+       corner, and the leaf's extracted series resistance is added (the
+       architecture, sections 3.2 and 3.3).
+     - The two 15 % comparisons of the sizing engine and its hand
+       charge-sharing point.
+     - No. The sizing engine is not built.
+   * - R7
+     - The MOS capacitor check would judge dummies.
+     - An NMOS end dummy gated at vss with both terminals on in0 has a Vgs
+       of -0.1 to -1.7 V, a margin of -0.6 V or worse. A charge-cancelling
+       dummy on out is off while tracking. Both would fail moscap_bias on a
+       correct circuit.
+     - high
+     - The check classifies devices by gate net, judges declared capacitor
+       nets only, lists dummies, and fails any other device with drain and
+       source on one net (the architecture, section 3.4).
+     - tcltest cases of the check with a tied-off dummy, a declared
+       capacitor at 0.9 V that is rejected and an undeclared device that is
+       an error.
+     - No. The MOS capacitor check is not built.
+   * - R8
+     - An NMOS C_B misses the 0.5 V rule in the on phase.
+     - At ss_1v62_m40 with alpha = 0.85, an NMOS inversion capacitor is only
+       0.44 V beyond threshold.
+     - medium
+     - C_B is a cap_mim_m3_1 over the switch devices (the architecture,
+       section 2.1).
+     - The moscap_bias row, and the discount, which must handle every MIM
+       device.
+     - No. Neither the moscap bench nor the discount is built. The lvs of
+       ronmux_sw compares C_B as a cap_mim_m3_1 with the schematic.
+   * - R9
+     - Tie-offs break next to boosted nodes.
+     - A dummy gated at vss at the end of a row whose last diffusion is
+       boosted sees 3.08 to 3.48 V gate to drain. A boosted PMOS whose
+       n-well is tied to the vdd ring is forward-biased by 1.46 V.
+     - medium
+     - Every device on a boosted node has two fingers, and the boosted PMOS
+       has its own n-well 1.27 um from the vdd wells (the architecture,
+       section 2.1).
+     - Stress bench over every extracted device, and DRC and LVS.
+     - For the leaf, as sw_stress and the drc and lvs of ronmux_sw. The
+       block stress bench is not built.
+   * - R10
+     - CI as first planned could not end within 60 minutes.
+     - About 375 ngspice runs at 4.2 s of library loading each, a moscap
+       command that swept 21 corners in every call and two 40-sample rows
+       came to more than 70 core-minutes before layout checks and faults.
+     - high
+     - moscap judges only the corner it is given, the mismatch study of
+       break-before-make moves to make mc500, and each bench has 20 s per
+       run at tt on one core (the architecture, section 8).
+     - The CI time of each landing, and its split in the CI time table of
+       the ronmux read-me, section 5.
+     - The table exists, but no time has been measured yet.
+   * - R11
+     - Off isolation has a thin margin.
+     - Hand estimates give 1.4 to 1.9 fF of layout coupling per off switch
+       against the 2 fF budget for -55 dB.
+     - medium
+     - in and out are routed apart with vss between them, the coupling of
+       one extracted leaf is measured before tiling, and a series-shunt
+       switch is kept as the fallback (the architecture, section 8).
+     - The coupling of the extracted leaf, then the block isolation bench.
+     - For the leaf, as sw_off. The block isolation bench is not built.
+   * - R12
+     - The fault that deletes the discount is caught by a narrow margin.
+     - Without the discount the capacitance bench reads about 1.040 pF
+       against the 1.03 pF limit.
+     - medium
+     - The sampling capacitor is sized to 1.000 pF within 0.5 %, and
+       c_sample is printed to four digits (the architecture, section 8).
+     - The no_discount fault.
+     - No. The sampling capacitor, the discount and the capacitance bench
+       are not built.
+
+3. Second review of the plan
+============================
+
+A second review of the plan raised five cases, found by reading the plan
+and the specification without simulation. Cases 1, 2 and 4 are being
+measured on the extracted leaf. Cases 3 and 5 concern benches and cells
+that are not built, so the rule that the future bench must follow is
+recorded instead. The cases are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 36 18
+
+   * - Case
+     - Failing case as raised
+     - Status
+     - Measurement, or rule for the future bench
+     - Result
+   * - 1
+     - At 1.62 V and 125 C, with one channel tracking 0.1 V and seven off
+       inputs at 1.7 V, the off PMOS devices are estimated to leak about
+       150 nA each. Through 1.7 kohm the tracked value would then be at
+       least 1.8 mV wrong, and a held out would move about 1 mV per ns.
+     - open, measurement in progress
+     - Leakage of the extracted leaf with 1.7 V on one side and 0.1 V on
+       the other, both ways, at the 1.62 V and 125 C corners (sw_off).
+     - not yet measured
+   * - 2
+     - Isolation is run at 0.9 V only. With out held at 1.7 V and an off
+       input driven around 1.7 V at 125 C, the off PMOS has a source-gate
+       voltage of +0.08 V, and its conductance could bring the isolation to
+       about -44 dB against the -55 dB limit.
+     - open, measurement in progress
+     - Coupling and off conductance of the extracted leaf with in and out
+       both at 0.1 V and both at 1.7 V, beside 0.9 V (sw_off).
+     - not yet measured
+   * - 3
+     - The settling bench steps only between 0.1 V and 1.7 V. At
+       ss_1v62_m40 a change from 0.1 V to a channel at 0.9 V stalls in
+       phase 1, where the plain gate is about 80 kohm, and needs 11 to
+       13 ns more after phase 2. The 16 ns budget leaves out the phase 2
+       delay.
+     - not built yet
+     - The settle bench also steps from both extremes to mid-range inputs,
+       including the input of highest on-resistance. The slowest phase 2
+       delay is part of the settling budget.
+     - none, the settle bench is not built
+   * - 4
+     - en must be low at least once in every 5 us, but no width is given
+       for each low pulse. If a 1 or 2 ns pulse does not restore the charge
+       that C_B gives up at each turn-on and loses by leakage, the boost
+       falls cycle by cycle towards the plain gate's tens of kohm.
+     - open, measurement in progress
+     - On-resistance of the extracted leaf after many en low pulses of the
+       minimum width, each after 5 us of tracking, at the slow and hot
+       corners (sw_refresh). The minimum width then goes into the
+       datasheet.
+     - not yet measured
+   * - 5
+     - vref has no stated range. At a 0.9 V reference the NMOS inversion
+       capacitors of the decoupling have too little gate bias for the
+       0.5 V rule, yet every bench ties vref to vdd, so moscap_bias
+       passes.
+     - not built yet
+     - The port table and the datasheet give the range of vref, and the
+       moscap run is made at its lowest value. If only vref = vdd is
+       supported, the port table and the datasheet say so.
+     - none, the decoupling is not built

@@ -1,0 +1,482 @@
+# ---------------------------------------------------------------------------
+# ronmux_sw.tcl : channel switch leaf, drawn shape by shape
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] draw.tcl]
+
+drc off
+snap internal
+load ronmux_sw -silent
+select top cell
+erase *
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+set width        14.10
+set rail         0.48
+set track_width  0.20
+
+# lower zone tracks, below the NMOS row
+set t1 1.00
+set t2 1.50
+set t3 2.00
+
+# middle channel tracks, between the NMOS and PMOS rows
+set m1 4.35
+set m2 4.85
+set m3 5.35
+
+set n_bottom     2.55
+set p_bottom     5.00
+set boost_bottom 5.90
+set f_bottom     5.10
+set vdd_rail     9.75
+set height       [expr {$vdd_rail + $rail}]
+
+# risers
+set riser_gate   4.75
+set riser_phase1 5.30
+set riser_phase1_b 5.80
+set riser_vdd    13.80
+
+# ---------------------------------------------------------------------------
+# Local shapes
+# ---------------------------------------------------------------------------
+
+proc poly_pad {x y} {
+    draw::rect poly     [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    draw::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    draw::rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# Gate poly from the diffusion edge to a pad at (x, y), through a jog
+proc gate_to_pad {span edge x y} {
+    lassign $span left right
+    if {$y < $edge} {
+        draw::rect poly $left [expr {$y}] $right $edge
+    } else {
+        draw::rect poly $left $edge $right [expr {$y}]
+    }
+    draw::rect poly [expr {min($left, $x - 0.075)}] [expr {$y - 0.075}] \
+        [expr {max($right, $x + 0.075)}] [expr {$y + 0.075}]
+    poly_pad $x $y
+}
+
+# Pad stacked up to metal2
+proc pad_to_metal2 {x y} {
+    draw::mcon $x $y
+    draw::via1 $x $y
+}
+
+# Diffusion column carried up or down in metal1 to a track
+proc column_to {x from to} {
+    draw::mcon $x $from
+    draw::vwire metal1 $x $from $to 0.23
+    draw::via1 $x $to
+}
+
+# Dummy gate pad below an NMOS row, tied to the vss rail in local interconnect
+proc dummy_to_rail {span edge} {
+    set x [draw::middle $span]
+    set y [expr {$edge - 0.375}]
+    gate_to_pad $span $edge $x $y
+    draw::vwire locali $x $y 0.24 0.17
+}
+
+# Dummy gate pad above a PMOS row, tied to the vdd rail in local interconnect
+proc dummy_to_top {span edge top} {
+    set x [draw::middle $span]
+    set y [expr {$edge + 0.375}]
+    gate_to_pad $span $edge $x $y
+    draw::vwire locali $x $y [expr {$top + 0.10}] 0.17
+}
+
+# ---------------------------------------------------------------------------
+# Rails and substrate tap
+# ---------------------------------------------------------------------------
+
+draw::rect metal1 0 0 $width $rail
+draw::rect psd    0.30 0.06 [expr {$width - 0.30}] 0.42
+draw::rect locali 0.30 0.06 [expr {$width - 0.30}] 0.42
+for {set x 0.55} {$x < $width - 0.50} {set x [expr {$x + 0.50}]} {
+    draw::rect psc  [expr {$x - 0.085}] 0.155 [expr {$x + 0.085}] 0.325
+    draw::rect mcon [expr {$x - 0.085}] 0.155 [expr {$x + 0.085}] 0.325
+}
+
+draw::rect metal1 0 $vdd_rail $width $height
+
+# ---------------------------------------------------------------------------
+# NMOS row A: MN and the bottom-plate switch
+# ---------------------------------------------------------------------------
+
+set a [draw::row n 0.60 $n_bottom 1.50 {
+    in {0.15 dummy} in {0.15 gate} out {0.15 gate} in {0.15 dummy}
+    {in 0.50} {0.15 phase2 lvt} cb_bottom {0.15 dummy lvt} cb_bottom
+}]
+set a_top [expr {$n_bottom + 1.50}]
+set a_mid [expr {$n_bottom + 0.75}]
+
+draw::bridge $a d0 d1 $a_mid
+draw::bridge $a d3 d4 $a_mid
+draw::bridge $a d5 d6 $a_mid
+
+dummy_to_rail [dict get $a g0] $n_bottom
+dummy_to_rail [dict get $a g3] $n_bottom
+dummy_to_rail [dict get $a g5] $n_bottom
+
+# MN gates joined below, pad under the out column
+set x_out [dict get $a d2]
+lassign [dict get $a g1] g1_left g1_right
+lassign [dict get $a g2] g2_left g2_right
+draw::rect poly $g1_left $t1 $g1_right $n_bottom
+draw::rect poly $g2_left $t1 $g2_right $n_bottom
+draw::rect poly $g1_left [expr {$t1 - 0.165}] $g2_right [expr {$t1 + 0.165}]
+poly_pad $x_out $t1
+pad_to_metal2 $x_out $t1
+draw::hwire metal2 $t1 $x_out $riser_gate $track_width
+
+# phase2 to the left edge
+set x_phase2 [draw::middle [dict get $a g4]]
+gate_to_pad [dict get $a g4] $n_bottom $x_phase2 $t2
+pad_to_metal2 $x_phase2 $t2
+draw::hwire metal2 $t2 0 $x_phase2 $track_width
+
+# ---------------------------------------------------------------------------
+# NMOS row B: reset and boost-drive pull-down
+# ---------------------------------------------------------------------------
+
+set b [draw::row n 6.30 $n_bottom 0.84 {
+    vss {0.15 dummy} vss {0.15 phase2_b} cb_bottom {0.15 phase1} boost_drive {0.15 dummy} boost_drive
+}]
+set b_mid [expr {$n_bottom + 0.42}]
+
+draw::bridge $b d0 d1 $b_mid
+draw::bridge $b d3 d4 $b_mid
+
+# outer vss column and its dummy to the rail
+set x_vss [dict get $b d0]
+draw::vwire locali $x_vss 0.24 $n_bottom 0.17
+set span [dict get $b g0]
+gate_to_pad $span $n_bottom [draw::middle $span] [expr {$n_bottom - 0.375}]
+draw::rect locali [expr {$x_vss - 0.085}] [expr {$n_bottom - 0.54}] [expr {[draw::middle $span] + 0.085}] [expr {$n_bottom - 0.21}]
+dummy_to_rail [dict get $b g3] $n_bottom
+
+# phase2_b to the left edge, phase1 to its riser
+set x_phase2_b [draw::middle [dict get $b g1]]
+gate_to_pad [dict get $b g1] $n_bottom $x_phase2_b $t3
+pad_to_metal2 $x_phase2_b $t3
+draw::hwire metal2 $t3 0 $x_phase2_b $track_width
+
+set x_phase1 [draw::middle [dict get $b g2]]
+gate_to_pad [dict get $b g2] $n_bottom $x_phase1 $t1
+pad_to_metal2 $x_phase1 $t1
+draw::hwire metal2 $t1 $riser_phase1 $x_phase1 $track_width
+
+# ---------------------------------------------------------------------------
+# NMOS row C: cascode and its pull-down
+# ---------------------------------------------------------------------------
+
+set c [draw::row n 9.20 $n_bottom 0.50 {
+    vss {0.15 dummy} vss {0.15 phase1_b} {cascode 0.50} {0.50 vdd lvt} gate
+    {0.50 vdd lvt} {cascode 0.50} {0.15 phase1_b} vss {0.15 dummy} vss
+}]
+set c_mid [expr {$n_bottom + 0.25}]
+
+draw::bridge $c d0 d1 $c_mid
+draw::bridge $c d5 d6 $c_mid
+
+foreach {column gate} {d0 g0 d6 g5} {
+    set x_vss [dict get $c $column]
+    set span  [dict get $c $gate]
+    draw::vwire locali $x_vss 0.24 $n_bottom 0.17
+    gate_to_pad $span $n_bottom [draw::middle $span] [expr {$n_bottom - 0.375}]
+    set x_pad [draw::middle $span]
+    draw::rect locali [expr {min($x_vss, $x_pad) - 0.085}] [expr {$n_bottom - 0.54}] \
+        [expr {max($x_vss, $x_pad) + 0.085}] [expr {$n_bottom - 0.21}]
+}
+
+# phase1_b pads on both pull-down gates
+foreach gate {g1 g4} {
+    set x [draw::middle [dict get $c $gate]]
+    gate_to_pad [dict get $c $gate] $n_bottom $x $t2
+    pad_to_metal2 $x $t2
+}
+draw::hwire metal2 $t2 $riser_phase1_b [draw::middle [dict get $c g4]] $track_width
+
+# cascode gates joined below, pad under the gate column
+set x_cascode_gate [dict get $c d3]
+lassign [dict get $c g2] left_2 right_2
+lassign [dict get $c g3] left_3 right_3
+draw::rect poly $left_2 $t1 $right_2 $n_bottom
+draw::rect poly $left_3 $t1 $right_3 $n_bottom
+draw::rect poly $left_2 [expr {$t1 - 0.165}] $right_3 [expr {$t1 + 0.165}]
+poly_pad $x_cascode_gate $t1
+pad_to_metal2 $x_cascode_gate $t1
+draw::hwire metal2 $t1 $x_cascode_gate $riser_vdd $track_width
+
+# ---------------------------------------------------------------------------
+# PMOS row E: MP, in the vdd well
+# ---------------------------------------------------------------------------
+
+set e [draw::row p 0.60 $p_bottom 4.00 {
+    in {0.15 dummy} in {0.15 phase1_b} out {0.15 phase1_b} in {0.15 dummy} in
+}]
+set e_top [expr {$p_bottom + 4.00}]
+set e_mid [expr {$p_bottom + 2.00}]
+
+draw::bridge $e d0 d1 $e_mid
+draw::bridge $e d3 d4 $e_mid
+
+dummy_to_top [dict get $e g0] $e_top $vdd_rail
+dummy_to_top [dict get $e g3] $e_top $vdd_rail
+
+# MP gates joined above, pad over the out column
+set y_phase1_b [expr {$e_top + 0.375}]
+lassign [dict get $e g1] g1_left g1_right
+lassign [dict get $e g2] g2_left g2_right
+draw::rect poly $g1_left $e_top $g1_right $y_phase1_b
+draw::rect poly $g2_left $e_top $g2_right $y_phase1_b
+draw::rect poly $g1_left [expr {$y_phase1_b - 0.165}] $g2_right [expr {$y_phase1_b + 0.165}]
+poly_pad $x_out $y_phase1_b
+pad_to_metal2 $x_out $y_phase1_b
+draw::hwire metal2 $y_phase1_b $x_out $riser_phase1_b $track_width
+
+# in and out columns straight from row A to row E
+foreach column {d1 d2 d3} {
+    set x [dict get $a $column]
+    draw::mcon $x $a_mid
+    draw::mcon $x $e_mid
+    draw::vwire metal1 $x $a_mid $e_mid 0.23
+}
+
+# both in columns joined over the out column
+foreach y [list $m1 $m3] {
+    draw::via1 [dict get $a d1] $y
+    draw::via1 [dict get $a d3] $y
+    draw::hwire metal2 $y [dict get $a d1] [dict get $a d3] $track_width
+}
+
+# ---------------------------------------------------------------------------
+# PMOS row F: boost-drive pull-up, in the vdd well
+# ---------------------------------------------------------------------------
+
+set f [draw::row p 3.10 $f_bottom 0.42 {
+    vdd {0.15 dummy} vdd {0.15 phase1} boost_drive {0.15 dummy} boost_drive
+}]
+set f_top [expr {$f_bottom + 0.42}]
+set f_mid [expr {$f_bottom + 0.21}]
+
+draw::bridge $f d0 d1 $f_mid
+draw::bridge $f d2 d3 $f_mid
+
+dummy_to_top [dict get $f g0] $f_top $vdd_rail
+dummy_to_top [dict get $f g2] $f_top $vdd_rail
+
+set x [dict get $f d0]
+draw::mcon $x $f_mid
+draw::vwire metal1 $x $f_mid $height 0.23
+
+set x_up [draw::middle [dict get $f g1]]
+set y_up [expr {$f_top + 0.40}]
+gate_to_pad [dict get $f g1] $f_top $x_up $y_up
+pad_to_metal2 $x_up $y_up
+draw::hwire metal2 $y_up $x_up $riser_phase1 $track_width
+
+# ---------------------------------------------------------------------------
+# Wells and vdd tap
+# ---------------------------------------------------------------------------
+
+set well_right [expr {[dict get $f right] + 0.18}]
+draw::rect nwell 0.42 [expr {$p_bottom - 0.18}] $well_right $height
+draw::rect nsd    0.60 [expr {$vdd_rail + 0.05}] [expr {$well_right - 0.25}] [expr {$vdd_rail + 0.30}]
+draw::rect locali 0.60 [expr {$vdd_rail + 0.05}] [expr {$well_right - 0.25}] [expr {$vdd_rail + 0.30}]
+for {set x 0.85} {$x < $well_right - 0.45} {set x [expr {$x + 0.50}]} {
+    draw::rect nsc  [expr {$x - 0.085}] [expr {$vdd_rail + 0.09}] [expr {$x + 0.085}] [expr {$vdd_rail + 0.26}]
+    draw::rect mcon [expr {$x - 0.085}] [expr {$vdd_rail + 0.09}] [expr {$x + 0.085}] [expr {$vdd_rail + 0.26}]
+}
+
+# ---------------------------------------------------------------------------
+# Risers
+# ---------------------------------------------------------------------------
+
+draw::via1 $riser_gate $t1
+draw::vwire metal1 $riser_gate $t1 $m3 0.23
+draw::via1 $riser_gate $m3
+
+draw::via1 $riser_phase1 $t1
+draw::vwire metal1 $riser_phase1 $t1 $y_up 0.23
+draw::via1 $riser_phase1 $y_up
+
+draw::via1 $riser_phase1_b $t2
+draw::vwire metal1 $riser_phase1_b $t2 $y_phase1_b 0.23
+draw::via1 $riser_phase1_b $y_phase1_b
+
+draw::via1 $riser_vdd $t1
+draw::vwire metal1 $riser_vdd $t1 $height 0.23
+
+# ---------------------------------------------------------------------------
+# PMOS row G: C_B top-plate precharge, in the boosted well
+# ---------------------------------------------------------------------------
+
+set g [draw::row p 6.50 $boost_bottom 0.42 {
+    cb_top {0.15 dummy} cb_top {0.50 gate} vdd {0.50 gate} cb_top {0.15 dummy} cb_top
+}]
+set g_top [expr {$boost_bottom + 0.42}]
+set g_mid [expr {$boost_bottom + 0.21}]
+
+draw::bridge $g d0 d1 $g_mid
+draw::bridge $g d3 d4 $g_mid
+
+# precharge gates joined below, pad under the vdd column
+set x_precharge [dict get $g d2]
+lassign [dict get $g g1] left_1 right_1
+lassign [dict get $g g2] left_2 right_2
+draw::rect poly $left_1 $m3 $right_1 $boost_bottom
+draw::rect poly $left_2 $m3 $right_2 $boost_bottom
+draw::rect poly $left_1 [expr {$m3 - 0.165}] $right_2 [expr {$m3 + 0.165}]
+poly_pad $x_precharge $m3
+pad_to_metal2 $x_precharge $m3
+
+draw::mcon $x_precharge $g_mid
+draw::vwire metal1 $x_precharge $g_mid $vdd_rail 0.23
+
+# ---------------------------------------------------------------------------
+# PMOS row H: boost switch, in the boosted well
+# ---------------------------------------------------------------------------
+
+set h [draw::row p 9.70 $boost_bottom 1.00 {
+    gate {0.15 dummy} gate {0.15 boost_drive} cb_top {0.15 boost_drive} gate {0.15 dummy} gate
+}]
+set h_top [expr {$boost_bottom + 1.00}]
+set h_mid [expr {$boost_bottom + 0.50}]
+
+draw::bridge $h d0 d1 $h_mid
+draw::bridge $h d3 d4 $h_mid
+
+# boost gates joined below, pad under the cb_top column
+set x_boost [dict get $h d2]
+lassign [dict get $h g1] left_1 right_1
+lassign [dict get $h g2] left_2 right_2
+draw::rect poly $left_1 $m2 $right_1 $boost_bottom
+draw::rect poly $left_2 $m2 $right_2 $boost_bottom
+draw::rect poly $left_1 [expr {$m2 - 0.165}] $right_2 [expr {$m2 + 0.165}]
+poly_pad $x_boost $m2
+pad_to_metal2 $x_boost $m2
+
+# ---------------------------------------------------------------------------
+# Boosted well and its cb_top tap
+# ---------------------------------------------------------------------------
+
+set tap_bottom [expr {$h_top + 0.75}]
+set tap_top    [expr {$tap_bottom + 0.25}]
+set tap_y      [expr {($tap_bottom + $tap_top) / 2.0}]
+set boost_left  [expr {6.50 - 0.18}]
+set boost_right [expr {[dict get $h right] + 0.18}]
+draw::rect nwell $boost_left [expr {$boost_bottom - 0.18}] $boost_right [expr {$tap_top + 0.18}]
+draw::rect nsd    6.50 $tap_bottom [expr {$boost_right - 0.28}] $tap_top
+draw::rect locali 6.45 $tap_bottom [expr {$boost_right - 0.28}] $tap_top
+for {set x 6.85} {$x < $boost_right - 0.55} {set x [expr {$x + 0.50}]} {
+    draw::rect nsc [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
+}
+
+foreach {row gate} {g g0 g g3 h g0 h g3} {
+    dummy_to_top [dict get [set $row] $gate] [set ${row}_top] [expr {$tap_bottom - 0.10}]
+}
+
+# cb_top columns up to the tap
+foreach {row column} {g d1 g d3 h d2} {
+    set x [dict get [set $row] $column]
+    draw::mcon $x [set ${row}_mid]
+    draw::vwire metal1 $x [set ${row}_mid] $tap_y 0.23
+    draw::mcon $x $tap_y
+}
+
+# ---------------------------------------------------------------------------
+# Middle channel
+# ---------------------------------------------------------------------------
+
+# cb_bottom
+column_to [dict get $a d5] $a_mid $m1
+column_to [dict get $b d2] $b_mid $m1
+draw::hwire metal2 $m1 [dict get $a d5] [dict get $b d2] $track_width
+
+# cascode
+column_to [dict get $c d2] $c_mid $m1
+column_to [dict get $c d4] $c_mid $m1
+draw::hwire metal2 $m1 [dict get $c d2] [dict get $c d4] $track_width
+
+# boost_drive
+column_to [dict get $f d2] $f_mid $m2
+column_to [dict get $b d3] $b_mid $m2
+draw::hwire metal2 $m2 [dict get $f d2] $x_boost $track_width
+
+# gate: the cascode drain runs straight up into the boost switch
+column_to [dict get $h d1] $h_mid $m3
+set x [dict get $c d3]
+draw::mcon $x $c_mid
+draw::mcon $x $h_mid
+draw::vwire metal1 $x $c_mid $h_mid 0.23
+draw::via1 $x $m3
+draw::hwire metal2 $m3 $riser_gate $x $track_width
+
+# ---------------------------------------------------------------------------
+# Bootstrap capacitor
+# ---------------------------------------------------------------------------
+
+set cap_left   7.20
+set cap_bottom 2.90
+set cap_side   6.20
+set cap_right  [expr {$cap_left + $cap_side}]
+set cap_top    [expr {$cap_bottom + $cap_side}]
+
+# bottom plate, with a tongue to the cb_bottom track
+draw::rect metal3 [expr {$cap_left - 0.14}] [expr {$cap_bottom - 0.14}] [expr {$cap_right + 0.14}] [expr {$cap_top + 0.14}]
+set x_plate 5.55
+draw::rect metal3 [expr {$x_plate - 0.20}] [expr {$m1 - 0.25}] $cap_left [expr {$m1 + 0.25}]
+draw::hwire metal2 $m1 [dict get $b d2] $x_plate $track_width
+draw::via2 $x_plate $m1
+
+# top plate
+draw::rect mimcap $cap_left $cap_bottom $cap_right $cap_top
+draw::rect mimcc  [expr {$cap_left + 0.30}] [expr {$cap_bottom + 0.30}] [expr {$cap_right - 0.30}] [expr {$cap_top - 0.30}]
+draw::rect metal4 $cap_left $cap_bottom $cap_right $cap_top
+
+# top plate down to the cb_top tap, through a metal3 island clear of the plate
+set x_island 4.90
+set y_island [expr {$tap_y + 0.40}]
+draw::rect metal4 [expr {$x_island - 0.25}] [expr {$y_island - 0.25}] $cap_left [expr {$y_island + 0.25}]
+draw::rect metal3 [expr {$x_island - 0.30}] [expr {$y_island - 0.30}] [expr {$x_island + 0.30}] [expr {$y_island + 0.30}]
+draw::via3 $x_island $y_island
+draw::via2 $x_island $y_island
+draw::hwire metal2 $y_island $x_island 6.65 $track_width
+draw::via1 6.65 $y_island
+draw::vwire metal1 6.65 $y_island $tap_y 0.32
+draw::mcon 6.65 $tap_y
+
+# ---------------------------------------------------------------------------
+# Ports, in the schematic's order
+# ---------------------------------------------------------------------------
+
+set x_in [dict get $a d1]
+set port_places [list \
+    in       metal1 [list $x_in 4.60] \
+    out      metal1 [list $x_out 4.60] \
+    phase1   metal1 [list $riser_phase1 3.00] \
+    phase1_b metal1 [list $riser_phase1_b 3.00] \
+    phase2   metal2 [list 0.10 $t2] \
+    phase2_b metal2 [list 0.10 $t3] \
+    vdd      metal1 [list 0.30 [expr {$vdd_rail + $rail / 2.0}]] \
+    vss      metal1 [list 0.30 [expr {$rail / 2.0}]]]
+
+set index 0
+foreach {name layer place} $port_places {
+    lassign $place x y
+    box values [draw::units [expr {$x - 0.05}]] [draw::units [expr {$y - 0.05}]] \
+        [draw::units [expr {$x + 0.05}]] [draw::units [expr {$y + 0.05}]]
+    label $name c $layer
+    port make [incr index]
+}
+
+save ronmux_sw

@@ -1,0 +1,65 @@
+# ronmux
+
+## 1. Design
+
+ronmux8 is an 8:1 analog input multiplexer for SKY130 ADC front ends. It connects one of eight inputs from 0.1 to 1.7 V to the bottom plate of its own 1 pF MIM sampling capacitor, on a supply of 1.62 to 1.98 V. Each channel is a complementary transmission gate whose NMOS gate is bootstrapped, and it closes in two phases to limit the stress on its devices at turn-on. The specification is the locked limits file signoff/ronmux8.limits.toml.
+
+The project is written in Tcl, as tclsh scripts, ngspice control scripts and Magic Tcl. So far only the channel switch leaf ronmux_sw has a schematic, a layout script and benches. The decoder slice, the sampling capacitor, the reference decoupling, the guard ring, the tiler for N = 4, 8 and 16 and the sizing engine are not built yet, and ronmux8 has no layout.
+
+## 2. Set-up
+
+Two commands do all the set-up and checking on a fresh machine, run from the project's root. They are given in the following table.
+
+| command | what it does |
+|---|---|
+| `make` | builds what exists of ronmux8, for now the ronmux_sw leaf layout, into build/ |
+| `make test` | runs the tcltest suite, then `signoff run signoff/ronmux8.toml` |
+
+CI runs .ci/run. It installs the Debian packages of section 3 that are missing, stops with a message naming any machine tool that is missing, runs `make test` and prints signoff/pending at the end. Its exit status is that of `make test`. It needs nothing in HOME.
+
+## 3. Tools
+
+The project needs the tools in the following table.
+
+| tool | used for | source |
+|---|---|---|
+| `signoff` | sign-off checks (drc, lvs, pex, benches, faults) | the machine |
+| ngspice | benches | the machine |
+| Magic | layout, extraction and DRC | the machine |
+| Netgen | LVS | the machine |
+| KLayout | the kit's DRC deck | the machine |
+| tclsh 8.6 with tcltest, tcllib | scripts and tests | Debian packages tcl and tcllib |
+| make, rsync, patch, git | build, lock copy, faults and the repository | Debian packages of the same names |
+
+Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A figure or check that is not met yet stands in signoff/pending, one row each with its reason, and CI prints that list at the end of every run.
+
+## 4. Tests
+
+The tcltest suite is run by `tclsh tests/all.tcl`, which sources every tests/*.test file. Test cases that fail and stay in are listed in tests/misses, one `TESTNAME  reason` a line. A listed miss is reported but does not fail the suite. An unlisted failure, a test held back by a constraint, a test file that can't be sourced and a missing or garbled miss list each fail it with exit status 1. The last line is `N passed, N failed`, in which listed misses count as failed.
+
+## 5. CI time
+
+CI must end within 60 minutes on a machine of two cores. The time of each step is entered in the following table from a measured CI run, which the last column names.
+
+| step | time on two cores | run |
+|---|---|---|
+| tcltest suite | not yet measured | |
+| layout build | not yet measured | |
+| signoff run | not yet measured | |
+
+## 6. Repository
+
+The folders are listed in the following table.
+
+| path | holds |
+|---|---|
+| ronmux/ | Tcl code of the project's own checks and measurements |
+| benches/ | ngspice decks and bench scripts |
+| cells/ | SPICE schematics of the leaf cells |
+| layout/ | Magic Tcl layout scripts |
+| signoff/ | sign-off configuration, locked limits copy, pending list |
+| doc/ | design notes and the design review table |
+| tests/ | tcltest files, miss list, cases, fixtures, faults |
+| .ci/ | the CI entry point, run |
+
+GDS, extraction output, waveforms and sign-off reports are written to build/ and are not committed.
