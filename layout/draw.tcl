@@ -187,3 +187,14 @@ proc draw::middle {span} {
     lassign $span left right
     return [expr {round(($left + $right) * 100.0) / 200.0}]
 }
+
+# Row of mcon cuts along a diffusion column, at the minimum pitch
+proc draw::mcon_strip {x bottom top} {
+    set pitch 0.36
+    set count [expr {int(floor(($top - $bottom - 0.25 + 0.19) / $pitch))}]
+    set first [expr {($bottom + $top) / 2.0 - ($count - 1) * $pitch / 2.0}]
+    for {set index 0} {$index < $count} {incr index} {
+        set y [expr {$first + $index * $pitch}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}

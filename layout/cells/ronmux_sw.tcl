@@ -14,32 +14,39 @@ erase *
 # Floorplan
 # ---------------------------------------------------------------------------
 
-set width        14.10
+# finger widths of the transmission gate, and the length of its source and
+# drain segments, which sets the in to out wiring coupling
+set n_finger 2.00
+set p_finger 5.00
+set segment  1.20
+set shift    [expr {3 * ($segment - 0.35)}]
+
+set width        [expr {14.40 + $shift}]
 set rail         0.48
 set track_width  0.20
 
 # lower zone tracks, below the NMOS row
-set t1 1.00
-set t2 1.50
-set t3 2.00
+set t1           1.00
+set t2           1.50
+set t3           2.00
 
 # middle channel tracks, between the NMOS and PMOS rows
-set m1 4.35
-set m2 4.85
-set m3 5.35
-
 set n_bottom     2.55
-set p_bottom     5.00
-set boost_bottom 5.90
-set f_bottom     5.10
-set vdd_rail     9.75
+set m1           [expr {$n_bottom + $n_finger + 0.30}]
+set m2           [expr {$m1 + 0.50}]
+set m3           [expr {$m2 + 0.50}]
+
+set p_bottom     [expr {$m3 - 0.35}]
+set f_bottom     [expr {$p_bottom + 0.10}]
+set boost_bottom [expr {$m3 + 0.55}]
+set vdd_rail     [expr {$p_bottom + $p_finger + 0.75}]
 set height       [expr {$vdd_rail + $rail}]
 
 # risers
-set riser_gate   4.75
-set riser_phase1 5.30
-set riser_phase1_b 5.80
-set riser_vdd    13.80
+set riser_gate     [expr {4.75 + $shift}]
+set riser_phase1   [expr {5.30 + $shift}]
+set riser_phase1_b [expr {5.80 + $shift}]
+set riser_vdd      [expr {13.80 + $shift}]
 
 # ---------------------------------------------------------------------------
 # Local shapes
@@ -111,12 +118,12 @@ draw::rect metal1 0 $vdd_rail $width $height
 # NMOS row A: MN and the bottom-plate switch
 # ---------------------------------------------------------------------------
 
-set a [draw::row n 0.60 $n_bottom 1.50 {
-    in {0.15 dummy} in {0.15 gate} out {0.15 gate} in {0.15 dummy}
+set a [draw::row n 0.60 $n_bottom $n_finger [subst {
+    in {0.15 dummy} {in $segment} {0.15 gate} {out $segment} {0.15 gate} {in $segment} {0.15 dummy}
     {in 0.50} {0.15 phase2 lvt} cb_bottom {0.15 dummy lvt} cb_bottom
-}]
-set a_top [expr {$n_bottom + 1.50}]
-set a_mid [expr {$n_bottom + 0.75}]
+}]]
+set a_top [expr {$n_bottom + $n_finger}]
+set a_mid [expr {$n_bottom + $n_finger / 2.0}]
 
 draw::bridge $a d0 d1 $a_mid
 draw::bridge $a d3 d4 $a_mid
@@ -147,7 +154,7 @@ draw::hwire metal2 $t2 0 $x_phase2 $track_width
 # NMOS row B: reset and boost-drive pull-down
 # ---------------------------------------------------------------------------
 
-set b [draw::row n 6.30 $n_bottom 0.84 {
+set b [draw::row n [expr {6.30 + $shift}] $n_bottom 0.84 {
     vss {0.15 dummy} vss {0.15 phase2_b} cb_bottom {0.15 phase1} boost_drive {0.15 dummy} boost_drive
 }]
 set b_mid [expr {$n_bottom + 0.42}]
@@ -178,7 +185,7 @@ draw::hwire metal2 $t1 $riser_phase1 $x_phase1 $track_width
 # NMOS row C: cascode and its pull-down
 # ---------------------------------------------------------------------------
 
-set c [draw::row n 9.20 $n_bottom 0.50 {
+set c [draw::row n [expr {9.20 + $shift}] $n_bottom 0.50 {
     vss {0.15 dummy} vss {0.15 phase1_b} {cascode 0.50} {0.50 vdd lvt} gate
     {0.50 vdd lvt} {cascode 0.50} {0.15 phase1_b} vss {0.15 dummy} vss
 }]
@@ -220,11 +227,11 @@ draw::hwire metal2 $t1 $x_cascode_gate $riser_vdd $track_width
 # PMOS row E: MP, in the vdd well
 # ---------------------------------------------------------------------------
 
-set e [draw::row p 0.60 $p_bottom 4.00 {
-    in {0.15 dummy} in {0.15 phase1_b} out {0.15 phase1_b} in {0.15 dummy} in
-}]
-set e_top [expr {$p_bottom + 4.00}]
-set e_mid [expr {$p_bottom + 2.00}]
+set e [draw::row p 0.60 $p_bottom $p_finger [subst {
+    in {0.15 dummy} {in $segment} {0.15 phase1_b} {out $segment} {0.15 phase1_b} {in $segment} {0.15 dummy} in
+}]]
+set e_top [expr {$p_bottom + $p_finger}]
+set e_mid [expr {$p_bottom + $p_finger / 2.0}]
 
 draw::bridge $e d0 d1 $e_mid
 draw::bridge $e d3 d4 $e_mid
@@ -243,16 +250,17 @@ poly_pad $x_out $y_phase1_b
 pad_to_metal2 $x_out $y_phase1_b
 draw::hwire metal2 $y_phase1_b $x_out $riser_phase1_b $track_width
 
-# in and out columns straight from row A to row E
+# in and out columns straight from row A to row E, contacted along their
+# whole length so that the channel current leaves the local interconnect at once
 foreach column {d1 d2 d3} {
     set x [dict get $a $column]
-    draw::mcon $x $a_mid
-    draw::mcon $x $e_mid
-    draw::vwire metal1 $x $a_mid $e_mid 0.23
+    draw::vwire metal1 $x [expr {$n_bottom + 0.04}] [expr {$e_top - 0.04}] 0.23
+    draw::mcon_strip $x $n_bottom $a_top
+    draw::mcon_strip $x $p_bottom $e_top
 }
 
 # both in columns joined over the out column
-foreach y [list $m1 $m3] {
+foreach y [list $m1] {
     draw::via1 [dict get $a d1] $y
     draw::via1 [dict get $a d3] $y
     draw::hwire metal2 $y [dict get $a d1] [dict get $a d3] $track_width
@@ -262,7 +270,7 @@ foreach y [list $m1 $m3] {
 # PMOS row F: boost-drive pull-up, in the vdd well
 # ---------------------------------------------------------------------------
 
-set f [draw::row p 3.10 $f_bottom 0.42 {
+set f [draw::row p [expr {3.10 + $shift}] $f_bottom 0.42 {
     vdd {0.15 dummy} vdd {0.15 phase1} boost_drive {0.15 dummy} boost_drive
 }]
 set f_top [expr {$f_bottom + 0.42}]
@@ -320,7 +328,7 @@ draw::vwire metal1 $riser_vdd $t1 $height 0.23
 # PMOS row G: C_B top-plate precharge, in the boosted well
 # ---------------------------------------------------------------------------
 
-set g [draw::row p 6.50 $boost_bottom 0.42 {
+set g [draw::row p [expr {6.50 + $shift}] $boost_bottom 0.42 {
     cb_top {0.15 dummy} cb_top {0.50 gate} vdd {0.50 gate} cb_top {0.15 dummy} cb_top
 }]
 set g_top [expr {$boost_bottom + 0.42}]
@@ -346,7 +354,7 @@ draw::vwire metal1 $x_precharge $g_mid $vdd_rail 0.23
 # PMOS row H: boost switch, in the boosted well
 # ---------------------------------------------------------------------------
 
-set h [draw::row p 9.70 $boost_bottom 1.00 {
+set h [draw::row p [expr {9.70 + $shift}] $boost_bottom 1.00 {
     gate {0.15 dummy} gate {0.15 boost_drive} cb_top {0.15 boost_drive} gate {0.15 dummy} gate
 }]
 set h_top [expr {$boost_bottom + 1.00}]
@@ -372,12 +380,12 @@ pad_to_metal2 $x_boost $m2
 set tap_bottom [expr {$h_top + 0.75}]
 set tap_top    [expr {$tap_bottom + 0.25}]
 set tap_y      [expr {($tap_bottom + $tap_top) / 2.0}]
-set boost_left  [expr {6.50 - 0.18}]
+set boost_left  [expr {6.50 + $shift - 0.18}]
 set boost_right [expr {[dict get $h right] + 0.18}]
 draw::rect nwell $boost_left [expr {$boost_bottom - 0.18}] $boost_right [expr {$tap_top + 0.18}]
-draw::rect nsd    6.50 $tap_bottom [expr {$boost_right - 0.28}] $tap_top
-draw::rect locali 6.45 $tap_bottom [expr {$boost_right - 0.28}] $tap_top
-for {set x 6.85} {$x < $boost_right - 0.55} {set x [expr {$x + 0.50}]} {
+draw::rect nsd    [expr {$boost_left + 0.18}] $tap_bottom [expr {$boost_right - 0.28}] $tap_top
+draw::rect locali [expr {$boost_left + 0.13}] $tap_bottom [expr {$boost_right - 0.28}] $tap_top
+for {set x [expr {$boost_left + 0.53}]} {$x < $boost_right - 0.55} {set x [expr {$x + 0.50}]} {
     draw::rect nsc [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
 }
 
@@ -425,15 +433,16 @@ draw::hwire metal2 $m3 $riser_gate $x $track_width
 # Bootstrap capacitor
 # ---------------------------------------------------------------------------
 
-set cap_left   7.20
-set cap_bottom 2.90
-set cap_side   6.20
-set cap_right  [expr {$cap_left + $cap_side}]
-set cap_top    [expr {$cap_bottom + $cap_side}]
+set cap_left   [expr {6.90 + $shift}]
+set cap_bottom 2.40
+set cap_width  7.25
+set cap_length 8.50
+set cap_right  [expr {$cap_left + $cap_width}]
+set cap_top    [expr {$cap_bottom + $cap_length}]
 
 # bottom plate, with a tongue to the cb_bottom track
 draw::rect metal3 [expr {$cap_left - 0.14}] [expr {$cap_bottom - 0.14}] [expr {$cap_right + 0.14}] [expr {$cap_top + 0.14}]
-set x_plate 5.55
+set x_plate    [expr {5.55 + $shift}]
 draw::rect metal3 [expr {$x_plate - 0.20}] [expr {$m1 - 0.25}] $cap_left [expr {$m1 + 0.25}]
 draw::hwire metal2 $m1 [dict get $b d2] $x_plate $track_width
 draw::via2 $x_plate $m1
@@ -444,16 +453,17 @@ draw::rect mimcc  [expr {$cap_left + 0.30}] [expr {$cap_bottom + 0.30}] [expr {$
 draw::rect metal4 $cap_left $cap_bottom $cap_right $cap_top
 
 # top plate down to the cb_top tap, through a metal3 island clear of the plate
-set x_island 4.90
+set x_island    [expr {4.90 + $shift}]
 set y_island [expr {$tap_y + 0.40}]
 draw::rect metal4 [expr {$x_island - 0.25}] [expr {$y_island - 0.25}] $cap_left [expr {$y_island + 0.25}]
 draw::rect metal3 [expr {$x_island - 0.30}] [expr {$y_island - 0.30}] [expr {$x_island + 0.30}] [expr {$y_island + 0.30}]
 draw::via3 $x_island $y_island
 draw::via2 $x_island $y_island
-draw::hwire metal2 $y_island $x_island 6.65 $track_width
-draw::via1 6.65 $y_island
-draw::vwire metal1 6.65 $y_island $tap_y 0.32
-draw::mcon 6.65 $tap_y
+set x_tap [expr {$boost_left + 0.33}]
+draw::hwire metal2 $y_island $x_island $x_tap $track_width
+draw::via1 $x_tap $y_island
+draw::vwire metal1 $x_tap $y_island $tap_y 0.32
+draw::mcon $x_tap $tap_y
 
 # ---------------------------------------------------------------------------
 # Ports, in the schematic's order
