@@ -14,39 +14,42 @@ erase *
 # Floorplan
 # ---------------------------------------------------------------------------
 
-# finger widths of the transmission gate, and the length of its source and
-# drain segments, which sets the in to out wiring coupling
-set n_finger 2.00
-set p_finger 5.00
-set segment  1.20
-set shift    [expr {3 * ($segment - 0.35)}]
+# Source and drain segments of the transmission gate are drawn 1.2 um long,
+# not at the 0.35 um minimum, to keep in and out apart. This roughly halved
+# the extracted in to out coupling. Everything right of row A moves over by
+# the extra length.
+set n_finger       2.00
+set p_finger       5.00
+set segment        1.20
+set widening       [expr {3 * ($segment - 0.35)}]
 
-set width        [expr {14.40 + $shift}]
-set rail         0.48
-set track_width  0.20
+set width          [expr {14.40 + $widening}]
+set rail           0.48
+set track_width    0.20
 
 # lower zone tracks, below the NMOS row
-set t1           1.00
-set t2           1.50
-set t3           2.00
+set t1             1.00
+set t2             1.50
+set t3             2.00
 
 # middle channel tracks, between the NMOS and PMOS rows
-set n_bottom     2.55
-set m1           [expr {$n_bottom + $n_finger + 0.30}]
-set m2           [expr {$m1 + 0.50}]
-set m3           [expr {$m2 + 0.50}]
+set n_bottom       2.55
+set m1             [expr {$n_bottom + $n_finger + 0.30}]
+set m2             [expr {$m1 + 0.50}]
+set m3             [expr {$m2 + 0.50}]
 
-set p_bottom     [expr {$m3 - 0.35}]
-set f_bottom     [expr {$p_bottom + 0.10}]
-set boost_bottom [expr {$m3 + 0.55}]
-set vdd_rail     [expr {$p_bottom + $p_finger + 0.75}]
-set height       [expr {$vdd_rail + $rail}]
+# PMOS rows and the vdd rail
+set p_bottom       [expr {$m3 - 0.35}]
+set f_bottom       [expr {$p_bottom + 0.10}]
+set boost_bottom   [expr {$m3 + 0.55}]
+set vdd_rail       [expr {$p_bottom + $p_finger + 0.75}]
+set height         [expr {$vdd_rail + $rail}]
 
 # risers
-set riser_gate     [expr {4.75 + $shift}]
-set riser_phase1   [expr {5.30 + $shift}]
-set riser_phase1_b [expr {5.80 + $shift}]
-set riser_vdd      [expr {13.80 + $shift}]
+set riser_gate     [expr {4.75 + $widening}]
+set riser_phase1   [expr {5.30 + $widening}]
+set riser_phase1_b [expr {5.80 + $widening}]
+set riser_vdd      [expr {13.80 + $widening}]
 
 # ---------------------------------------------------------------------------
 # Local shapes
@@ -154,7 +157,7 @@ draw::hwire metal2 $t2 0 $x_phase2 $track_width
 # NMOS row B: reset and boost-drive pull-down
 # ---------------------------------------------------------------------------
 
-set b [draw::row n [expr {6.30 + $shift}] $n_bottom 0.84 {
+set b [draw::row n [expr {6.30 + $widening}] $n_bottom 0.84 {
     vss {0.15 dummy} vss {0.15 phase2_b} cb_bottom {0.15 phase1} boost_drive {0.15 dummy} boost_drive
 }]
 set b_mid [expr {$n_bottom + 0.42}]
@@ -185,7 +188,7 @@ draw::hwire metal2 $t1 $riser_phase1 $x_phase1 $track_width
 # NMOS row C: cascode and its pull-down
 # ---------------------------------------------------------------------------
 
-set c [draw::row n [expr {9.20 + $shift}] $n_bottom 0.50 {
+set c [draw::row n [expr {9.20 + $widening}] $n_bottom 0.50 {
     vss {0.15 dummy} vss {0.15 phase1_b} {cascode 0.50} {0.50 vdd lvt} gate
     {0.50 vdd lvt} {cascode 0.50} {0.15 phase1_b} vss {0.15 dummy} vss
 }]
@@ -270,7 +273,7 @@ foreach y [list $m1] {
 # PMOS row F: boost-drive pull-up, in the vdd well
 # ---------------------------------------------------------------------------
 
-set f [draw::row p [expr {3.10 + $shift}] $f_bottom 0.42 {
+set f [draw::row p [expr {3.10 + $widening}] $f_bottom 0.42 {
     vdd {0.15 dummy} vdd {0.15 phase1} boost_drive {0.15 dummy} boost_drive
 }]
 set f_top [expr {$f_bottom + 0.42}]
@@ -328,7 +331,7 @@ draw::vwire metal1 $riser_vdd $t1 $height 0.23
 # PMOS row G: C_B top-plate precharge, in the boosted well
 # ---------------------------------------------------------------------------
 
-set g [draw::row p [expr {6.50 + $shift}] $boost_bottom 0.42 {
+set g [draw::row p [expr {6.50 + $widening}] $boost_bottom 0.42 {
     cb_top {0.15 dummy} cb_top {0.50 gate} vdd {0.50 gate} cb_top {0.15 dummy} cb_top
 }]
 set g_top [expr {$boost_bottom + 0.42}]
@@ -354,7 +357,7 @@ draw::vwire metal1 $x_precharge $g_mid $vdd_rail 0.23
 # PMOS row H: boost switch, in the boosted well
 # ---------------------------------------------------------------------------
 
-set h [draw::row p [expr {9.70 + $shift}] $boost_bottom 1.00 {
+set h [draw::row p [expr {9.70 + $widening}] $boost_bottom 1.00 {
     gate {0.15 dummy} gate {0.15 boost_drive} cb_top {0.15 boost_drive} gate {0.15 dummy} gate
 }]
 set h_top [expr {$boost_bottom + 1.00}]
@@ -380,7 +383,7 @@ pad_to_metal2 $x_boost $m2
 set tap_bottom [expr {$h_top + 0.75}]
 set tap_top    [expr {$tap_bottom + 0.25}]
 set tap_y      [expr {($tap_bottom + $tap_top) / 2.0}]
-set boost_left  [expr {6.50 + $shift - 0.18}]
+set boost_left  [expr {6.50 + $widening - 0.18}]
 set boost_right [expr {[dict get $h right] + 0.18}]
 draw::rect nwell $boost_left [expr {$boost_bottom - 0.18}] $boost_right [expr {$tap_top + 0.18}]
 draw::rect nsd    [expr {$boost_left + 0.18}] $tap_bottom [expr {$boost_right - 0.28}] $tap_top
@@ -433,7 +436,7 @@ draw::hwire metal2 $m3 $riser_gate $x $track_width
 # Bootstrap capacitor
 # ---------------------------------------------------------------------------
 
-set cap_left   [expr {6.90 + $shift}]
+set cap_left   [expr {6.90 + $widening}]
 set cap_bottom 2.40
 set cap_width  7.25
 set cap_length 8.50
@@ -442,7 +445,7 @@ set cap_top    [expr {$cap_bottom + $cap_length}]
 
 # bottom plate, with a tongue to the cb_bottom track
 draw::rect metal3 [expr {$cap_left - 0.14}] [expr {$cap_bottom - 0.14}] [expr {$cap_right + 0.14}] [expr {$cap_top + 0.14}]
-set x_plate    [expr {5.55 + $shift}]
+set x_plate    [expr {5.55 + $widening}]
 draw::rect metal3 [expr {$x_plate - 0.20}] [expr {$m1 - 0.25}] $cap_left [expr {$m1 + 0.25}]
 draw::hwire metal2 $m1 [dict get $b d2] $x_plate $track_width
 draw::via2 $x_plate $m1
@@ -453,13 +456,13 @@ draw::rect mimcc  [expr {$cap_left + 0.30}] [expr {$cap_bottom + 0.30}] [expr {$
 draw::rect metal4 $cap_left $cap_bottom $cap_right $cap_top
 
 # top plate down to the cb_top tap, through a metal3 island clear of the plate
-set x_island    [expr {4.90 + $shift}]
+set x_island   [expr {4.90 + $widening}]
 set y_island [expr {$tap_y + 0.40}]
 draw::rect metal4 [expr {$x_island - 0.25}] [expr {$y_island - 0.25}] $cap_left [expr {$y_island + 0.25}]
 draw::rect metal3 [expr {$x_island - 0.30}] [expr {$y_island - 0.30}] [expr {$x_island + 0.30}] [expr {$y_island + 0.30}]
 draw::via3 $x_island $y_island
 draw::via2 $x_island $y_island
-set x_tap [expr {$boost_left + 0.33}]
+set x_tap      [expr {$boost_left + 0.33}]
 draw::hwire metal2 $y_island $x_island $x_tap $track_width
 draw::via1 $x_tap $y_island
 draw::vwire metal1 $x_tap $y_island $tap_y 0.32
