@@ -36,7 +36,8 @@ namespace eval draw {
 # ---------------------------------------------------------------------------
 # Transistor row
 # ---------------------------------------------------------------------------
-# items alternate diffusion names and gates {length name}. Returns a dict
+# items alternate diffusion names and gates {length name}. A diffusion may
+# be {name length columns}, with that many contact columns. Returns a dict
 # with the x centre of each diffusion column (key d0, d1, ...) and the
 # x span of each gate (key g0, g1, ...).
 
@@ -70,9 +71,15 @@ proc draw::row {kind x y width items} {
             set right [expr {$cursor + $length}]
             rect $diff $left $y $right [expr {$y + $width}]
             set centre [expr {round(($left + $right) * 100.0) / 200.0}]
-            set cl [expr {$centre - $contact / 2.0}]
-            set cr [expr {$centre + $contact / 2.0}]
-            rect $diffc $cl [expr {$y + 0.04}] $cr [expr {$y + $width - 0.04}]
+            set columns [expr {[llength $item] > 2 ? [lindex $item 2] : 1}]
+            set span [expr {($columns - 1) * 2 * $contact}]
+            for {set column 0} {$column < $columns} {incr column} {
+                set cx [expr {$centre - $span / 2.0 + $column * 2 * $contact}]
+                rect $diffc [expr {$cx - $contact / 2.0}] [expr {$y + 0.04}] \
+                    [expr {$cx + $contact / 2.0}] [expr {$y + $width - 0.04}]
+            }
+            set cl [expr {$centre - $span / 2.0 - $contact / 2.0}]
+            set cr [expr {$centre + $span / 2.0 + $contact / 2.0}]
             rect locali $cl [expr {$y + 0.04 - $li_overhang}] $cr [expr {$y + $width - 0.04 + $li_overhang}]
             dict set places d$diffusion $centre
             incr diffusion
@@ -82,8 +89,9 @@ proc draw::row {kind x y width items} {
             set left $cursor
             set right [expr {$cursor + $length}]
             set gatefet $fet
-            if {$threshold eq "lvt"} {
-                set gatefet nfetlvt
+            switch -- $threshold {
+                lvt { set gatefet nfetlvt }
+                hvt { set gatefet pfethvt }
             }
             rect poly $left [expr {$y - $poly_overhang}] $right [expr {$y + $width + $poly_overhang}]
             rect $gatefet $left $y $right [expr {$y + $width}]

@@ -19,7 +19,7 @@ erase *
 # the extracted in to out coupling. Everything right of row A moves over by
 # the extra length.
 set n_finger       2.00
-set p_finger       5.00
+set p_finger       6.00
 set segment        1.20
 set widening       [expr {3 * ($segment - 0.35)}]
 
@@ -122,7 +122,7 @@ draw::rect metal1 0 $vdd_rail $width $height
 # ---------------------------------------------------------------------------
 
 set a [draw::row n 0.60 $n_bottom $n_finger [subst {
-    in {0.15 dummy} {in $segment} {0.15 gate} {out $segment} {0.15 gate} {in $segment} {0.15 dummy}
+    in {0.15 dummy} {in $segment 2} {0.15 gate} {out $segment 2} {0.15 gate} {in $segment 2} {0.15 dummy}
     {in 0.50} {0.15 phase2 lvt} cb_bottom {0.15 dummy lvt} cb_bottom
 }]]
 set a_top [expr {$n_bottom + $n_finger}]
@@ -157,10 +157,10 @@ draw::hwire metal2 $t2 0 $x_phase2 $track_width
 # NMOS row B: reset and boost-drive pull-down
 # ---------------------------------------------------------------------------
 
-set b [draw::row n [expr {6.30 + $widening}] $n_bottom 0.84 {
-    vss {0.15 dummy} vss {0.15 phase2_b} cb_bottom {0.15 phase1} boost_drive {0.15 dummy} boost_drive
+set b [draw::row n [expr {6.30 + $widening}] $n_bottom 1.50 {
+    vss {0.15 dummy} vss {0.15 phase2_b} cb_bottom {0.30 phase1} boost_drive {0.15 dummy} boost_drive
 }]
-set b_mid [expr {$n_bottom + 0.42}]
+set b_mid [expr {$n_bottom + 0.75}]
 
 draw::bridge $b d0 d1 $b_mid
 draw::bridge $b d3 d4 $b_mid
@@ -190,30 +190,29 @@ draw::hwire metal2 $t1 $riser_phase1 $x_phase1 $track_width
 
 set c [draw::row n [expr {9.20 + $widening}] $n_bottom 0.50 {
     vss {0.15 dummy} vss {0.15 phase1_b} {cascode 0.50} {0.50 vdd lvt} gate
-    {0.50 vdd lvt} {cascode 0.50} {0.15 phase1_b} vss {0.15 dummy} vss
+    {0.50 vdd lvt} {cascode 0.50} {0.15 dummy} cascode
 }]
 set c_mid [expr {$n_bottom + 0.25}]
 
 draw::bridge $c d0 d1 $c_mid
-draw::bridge $c d5 d6 $c_mid
+draw::bridge $c d4 d5 $c_mid
 
-foreach {column gate} {d0 g0 d6 g5} {
-    set x_vss [dict get $c $column]
-    set span  [dict get $c $gate]
-    draw::vwire locali $x_vss 0.24 $n_bottom 0.17
-    gate_to_pad $span $n_bottom [draw::middle $span] [expr {$n_bottom - 0.375}]
-    set x_pad [draw::middle $span]
-    draw::rect locali [expr {min($x_vss, $x_pad) - 0.085}] [expr {$n_bottom - 0.54}] \
-        [expr {max($x_vss, $x_pad) + 0.085}] [expr {$n_bottom - 0.21}]
-}
+# outer vss column and its dummy to the rail
+set x_vss [dict get $c d0]
+set span  [dict get $c g0]
+set x_pad [draw::middle $span]
+draw::vwire locali $x_vss 0.24 $n_bottom 0.17
+gate_to_pad $span $n_bottom $x_pad [expr {$n_bottom - 0.375}]
+draw::rect locali [expr {$x_vss - 0.085}] [expr {$n_bottom - 0.54}] [expr {$x_pad + 0.085}] [expr {$n_bottom - 0.21}]
+dummy_to_rail [dict get $c g4] $n_bottom
 
-# phase1_b pads on both pull-down gates
-foreach gate {g1 g4} {
-    set x [draw::middle [dict get $c $gate]]
-    gate_to_pad [dict get $c $gate] $n_bottom $x $t2
-    pad_to_metal2 $x $t2
-}
-draw::hwire metal2 $t2 $riser_phase1_b [draw::middle [dict get $c g4]] $track_width
+# The pull-down is one narrow finger, so that at turn-off the cascode node
+# falls no faster than the boosted gate, which holds the cascode's drain to
+# source within the peak stress limit.
+set x_pull_down [draw::middle [dict get $c g1]]
+gate_to_pad [dict get $c g1] $n_bottom $x_pull_down $t2
+pad_to_metal2 $x_pull_down $t2
+draw::hwire metal2 $t2 $riser_phase1_b $x_pull_down $track_width
 
 # cascode gates joined below, pad under the gate column
 set x_cascode_gate [dict get $c d3]
@@ -231,7 +230,7 @@ draw::hwire metal2 $t1 $x_cascode_gate $riser_vdd $track_width
 # ---------------------------------------------------------------------------
 
 set e [draw::row p 0.60 $p_bottom $p_finger [subst {
-    in {0.15 dummy} {in $segment} {0.15 phase1_b} {out $segment} {0.15 phase1_b} {in $segment} {0.15 dummy} in
+    in {0.15 dummy hvt} {in $segment 2} {0.15 phase1_b hvt} {out $segment 2} {0.15 phase1_b hvt} {in $segment 2} {0.15 dummy hvt} in
 }]]
 set e_top [expr {$p_bottom + $p_finger}]
 set e_mid [expr {$p_bottom + $p_finger / 2.0}]
@@ -439,7 +438,7 @@ draw::hwire metal2 $m3 $riser_gate $x $track_width
 set cap_left   [expr {6.90 + $widening}]
 set cap_bottom 2.40
 set cap_width  7.25
-set cap_length 8.50
+set cap_length 9.60
 set cap_right  [expr {$cap_left + $cap_width}]
 set cap_top    [expr {$cap_bottom + $cap_length}]
 
