@@ -9,7 +9,7 @@ CELLS   := ronmux_sw
 
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: all layout test tcltest signoff clean
+.PHONY: all layout test tcltest signoff pairs clean
 
 all: layout
 
@@ -28,6 +28,11 @@ signoff: layout
 	signoff run signoff/ronmux8.toml
 
 test: tcltest signoff
+
+# pair voltages of the switch schematic, for its design note
+pairs:
+	tclsh benches/pairs.tcl
+	cp build/pairs/pairs.md doc/ronmux_sw_pairs.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,4 @@
++ out vdd sky130_fd_pr__pfet_01v8
+.subckt ronmux_sw in out phase1 phase1_b phase2 phase2_b vdd vss
+XMN in gate out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+.ends ronmux_sw
