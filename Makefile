@@ -9,7 +9,7 @@ CELLS   := ronmux_sw
 
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: all layout test tcltest signoff pairs clean
+.PHONY: all layout test tcltest signoff pairs pmos clean
 
 all: layout
 
@@ -33,6 +33,21 @@ test: tcltest signoff
 pairs:
 	tclsh benches/pairs.tcl
 	cp build/pairs/pairs.md doc/ronmux_sw_pairs.md
+
+# candidate transmission gate PMOS devices, off at ff_1v62_125 and on at ss_1v62_m40
+PMOS_CORNERS := ff:125 ss:-40
+
+pmos:
+	@mkdir -p build/pmos
+	@for corner in $(PMOS_CORNERS); do \
+		process=$${corner%%:*}; temperature=$${corner#*:}; \
+		printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n.param vdd=1.62\n' \
+			"$(PDK_ROOT)" $$process $$temperature > build/pmos/corner.spice; \
+		printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/pmos/.spiceinit; \
+		cp benches/sw_pmos.sp build/pmos/; \
+		echo "== $$process $$temperature C"; \
+		(cd build/pmos && ngspice -b sw_pmos.sp 2>&1) | grep '^[a-z_0-9]* = ' || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -34,12 +34,17 @@ named below are listed with their state in the following table.
      - Pair voltages of every device, held for 1 ns and at any instant
      - exists
    * - sw_op
-     - Operating-point cross-check of sw_ron with an ideal source at the
-       boosted gate voltage
-     - in progress
+     - Operating-point cross-check of sw_ron on the extracted leaf, with an
+       ideal source at the boosted gate voltage
+     - exists
    * - sw_refresh
-     - On-resistance after repeated en low pulses of minimum width
-     - in progress
+     - On-resistance after ten 5 us tracks, each followed by an off pulse
+       of minimum width
+     - exists
+   * - pair-voltage table
+     - Pair voltages of every device of the switch schematic, off, in both
+       phases and at turn-on, written by make pairs
+     - exists
    * - drc, lvs, pex
      - ronmux_sw under signoff run
      - exist
@@ -93,8 +98,8 @@ given in the following table.
        are tabulated before sizing (the architecture, section 2.1).
      - Stress bench, and the pair-voltage table of the switch's design
        note.
-     - For the leaf, as sw_stress. The pair-voltage table is not written
-       yet, and the block stress bench is not built.
+     - For the leaf, as sw_stress and the pair-voltage table of the
+       ronmux_sw design note. The block stress bench is not built.
    * - R3
      - The boost leaks away during a long track.
      - At fs_1v62_125 a 0.42/0.15 um pfet_01v8 precharge device leaks 7 to
@@ -125,8 +130,8 @@ given in the following table.
      - Transient on-resistance bench, checked at one point against an
        operating-point sweep with an ideal source at the boosted gate
        voltage.
-     - For the leaf, sw_ron exists and sw_op is in progress. The block ron
-       bench is not built.
+     - For the leaf, as sw_ron and sw_op, which agree within 0.23 %. The
+       block ron bench is not built.
    * - R6
      - The on-resistance tables use the wrong gate drive.
      - Ground-referenced capacitance on the boosted node gives a drive of
@@ -188,7 +193,8 @@ given in the following table.
        run at tt on one core (the architecture, section 8).
      - The CI time of each landing, and its split in the CI time table of
        the ronmux read-me, section 5.
-     - The table exists, but no time has been measured yet.
+     - Yes. The first CI run with the extracted leaf took 4.4 minutes on
+       two cores, and its split is in the read-me.
    * - R11
      - Off isolation has a thin margin.
      - Hand estimates give 1.4 to 1.9 fF of layout coupling per off switch
@@ -198,7 +204,8 @@ given in the following table.
        one extracted leaf is measured before tiling, and a series-shunt
        switch is kept as the fallback (the architecture, section 8).
      - The coupling of the extracted leaf, then the block isolation bench.
-     - For the leaf, as sw_off. The block isolation bench is not built.
+     - For the leaf, as sw_off, which measures 1.57 fF against the 1 fF
+       target. The block isolation bench is not built.
    * - R12
      - The fault that deletes the discount is caught by a narrow margin.
      - Without the discount the capacitance bench reads about 1.040 pF
@@ -214,10 +221,13 @@ given in the following table.
 ============================
 
 A second review of the plan raised five cases, found by reading the plan
-and the specification without simulation. Cases 1, 2 and 4 are being
-measured on the extracted leaf. Cases 3 and 5 concern benches and cells
-that are not built, so the rule that the future bench must follow is
-recorded instead. The cases are given in the following table.
+and the specification without simulation. Cases 1, 2 and 4 were measured
+on the extracted leaf. Cases 1 and 2 held for the plan, and the switch
+PMOS was changed for them. Case 4 held as a gap in the interface figures,
+and a minimum off pulse was measured. Cases 3 and 5 concern benches and
+cells that are not built, so the rule that the future bench must follow
+is recorded in the pending list instead. The cases are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -233,19 +243,29 @@ recorded instead. The cases are given in the following table.
        inputs at 1.7 V, the off PMOS devices are estimated to leak about
        150 nA each. Through 1.7 kohm the tracked value would then be at
        least 1.8 mV wrong, and a held out would move about 1 mV per ns.
-     - open, measurement in progress
-     - Leakage of the extracted leaf with 1.7 V on one side and 0.1 V on
-       the other, both ways, at the 1.62 V and 125 C corners (sw_off).
-     - not yet measured
+     - fixed
+     - The case held, and was worse than estimated. A pfet_01v8 of 10 um
+       leaked 2.64 uA in the schematic at ff_1v62_125 from 1.7 V to 0.1 V,
+       since its drain-induced barrier lowering is strong at 0.15 um. The
+       switch PMOS is now a pfet_01v8_hvt, and the leakage budget of
+       134 nA per off channel (0.1 % of a 1.6 V step through 1.7 kohm,
+       seven channels) is the row sw_leakage at the five 125 C corners.
+     - 7.6 nA at fs_1v62_125 (sw_off)
    * - 2
      - Isolation is run at 0.9 V only. With out held at 1.7 V and an off
        input driven around 1.7 V at 125 C, the off PMOS has a source-gate
        voltage of +0.08 V, and its conductance could bring the isolation to
        about -44 dB against the -55 dB limit.
-     - open, measurement in progress
-     - Coupling and off conductance of the extracted leaf with in and out
-       both at 0.1 V and both at 1.7 V, beside 0.9 V (sw_off).
-     - not yet measured
+     - fixed for the leaf, block bench not built
+     - The case held. The same pfet_01v8 had 2.5 uS of off conductance in
+       the schematic with in and out at 1.7 V at ff_1v62_125, about -29 dB.
+       The off conductance
+       at 0.1, 0.9 and 1.7 V is now the row sw_off_conductance with a
+       budget of 0.08 uS. The block isolation bench must also run with the
+       driven input and out both at 0.1 V and both at 1.7 V, which its
+       pending row says.
+     - 0.040 uS at fs_1v62_125 (sw_off), -56.5 dB by hand with the
+       coupling
    * - 3
      - The settling bench steps only between 0.1 V and 1.7 V. At
        ss_1v62_m40 a change from 0.1 V to a channel at 0.9 V stalls in
@@ -254,20 +274,24 @@ recorded instead. The cases are given in the following table.
        delay.
      - not built yet
      - The settle bench also steps from both extremes to mid-range inputs,
-       including the input of highest on-resistance. The slowest phase 2
-       delay is part of the settling budget.
+       including the input of highest on-resistance (1.4 V at
+       ss_1v62_m40 for the present leaf). The slowest phase 2 delay is part
+       of the settling budget and gets a maximum. The rule stands in the
+       pending row of settling.
      - none, the settle bench is not built
    * - 4
      - en must be low at least once in every 5 us, but no width is given
        for each low pulse. If a 1 or 2 ns pulse does not restore the charge
        that C_B gives up at each turn-on and loses by leakage, the boost
        falls cycle by cycle towards the plain gate's tens of kohm.
-     - open, measurement in progress
-     - On-resistance of the extracted leaf after many en low pulses of the
-       minimum width, each after 5 us of tracking, at the slow and hot
-       corners (sw_refresh). The minimum width then goes into the
-       datasheet.
-     - not yet measured
+     - fixed for the leaf, datasheet not written
+     - The case held in part. With 2 ns off pulses the on-resistance at
+       ss_1v62_125 rose from 525 to 753 ohm over ten cycles. With 5 ns it
+       rose to 554 ohm and held. The minimum off pulse of the leaf is 5 ns,
+       stated in its design note, and the row sw_refresh holds it at the
+       two slow corners. The block datasheet must add the decoder's delays
+       to it for the en pin.
+     - 735 ohm at ss_1v62_m40 after ten cycles (sw_refresh)
    * - 5
      - vref has no stated range. At a 0.9 V reference the NMOS inversion
        capacitors of the decoupling have too little gate bias for the
@@ -276,5 +300,6 @@ recorded instead. The cases are given in the following table.
      - not built yet
      - The port table and the datasheet give the range of vref, and the
        moscap run is made at its lowest value. If only vref = vdd is
-       supported, the port table and the datasheet say so.
+       supported, the port table and the datasheet say so. The rule stands
+       in the pending row of moscap_bias.
      - none, the decoupling is not built

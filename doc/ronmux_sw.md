@@ -1,0 +1,133 @@
+# ronmux_sw channel switch
+
+## 1. Design
+
+ronmux_sw is one channel of the ronmux multiplexers. It connects its input to the common output through a transmission gate of an nfet_01v8 and a pfet_01v8_hvt. The NMOS gate is bootstrapped from a MIM capacitor C_B, which is charged to vdd while the channel is off and is then placed between the input and the NMOS gate, so that the gate drive follows the input. The PMOS is driven rail to rail and carries the top of the input range, where the boost is limited. The circuit is the one of the architecture, section 2.1, with the fixes R1 to R9 of the design review.
+
+The channel closes in two phases. In phase 1 the PMOS turns on and C_B's top plate is connected to the NMOS gate while its bottom plate is still at vss, so the channel works as a plain gate at about alpha * vdd. In phase 2 the bottom plate is connected to the input and the gate is lifted by the input voltage. The bottom-plate switch is an nfet_01v8_lvt gated by phase 2 at vdd, so the bottom plate follows the input only to about vdd - Vth, which limits the boost at high inputs and keeps the gate pull-down cascode within its rating.
+
+The schematic is cells/ronmux_sw.spice, written by hand. The layout is drawn shape by shape by layout/cells/ronmux_sw.tcl with the shape procedures of layout/draw.tcl, and `make` writes it to build/gds/ronmux_sw.gds.
+
+## 2. Ports
+
+The ports are listed in the following table in the order of the schematic.
+
+| port | direction | function | layout |
+|---|---|---|---|
+| in | analog | channel input, 0.1 to 1.7 V | metal1 column over the transmission gate |
+| out | analog | common output | metal1 column between the two in columns |
+| phase1 | digital in | high turns on the plain gate and the boost switch | metal1 riser in the gap between the wells |
+| phase1_b | digital in | complement of phase1, drives the PMOS gate and the gate pull-down | metal1 riser beside phase1 |
+| phase2 | digital in | high connects C_B's bottom plate to the input | metal2 track at the left edge |
+| phase2_b | digital in | complement of phase2, drives the bottom-plate reset | metal2 track at the left edge |
+| vdd | supply | 1.62 to 1.98 V | metal1 rail at the top edge |
+| vss | supply | ground and substrate | metal1 rail at the bottom edge |
+
+## 3. Operation
+
+With phase1 and phase2 low the channel is open. C_B's top plate is charged to vdd through XPRE, its bottom plate is held at vss by XRESET, and the NMOS gate is held at vss through the cascode XCAS and the pull-down XPD. phase1 then rises and phase2 follows 2 ns later in every bench of this note. Both phases fall together at turn-off.
+
+The channel needs an off phase before its first turn-on, because C_B is charged only while the channel is off. The architecture asks for en to be low for 20 ns after power-up and at least once in every 5 us of tracking. Each off phase must also be long enough to recharge C_B. Ten tracks of 5 us, each followed by an off pulse of 5 ns, raised the on-resistance by at most 7 % at the slow corners, while pulses of 2 ns raised it by 43 % at ss_1v62_125 (section 7). The minimum off pulse of the leaf is therefore 5 ns, measured from the fall of both phases to the rise of phase1. The decoder slice adds its own delays to this figure for the en pin of the block.
+
+## 4. Devices
+
+The devices are listed in the following table. Every device on a boosted node has two fingers, and every row ends in a dummy finger, which the table lists under the row it closes.
+
+| instance | model | W (um) | L (um) | fingers | function |
+|---|---|---|---|---|---|
+| XMN | nfet_01v8 | 4.0 | 0.15 | 2 | transmission gate NMOS, gate boosted |
+| XMP | pfet_01v8_hvt | 12.0 | 0.15 | 2 | transmission gate PMOS |
+| XCB | cap_mim_m3_1 | 7.25 | 9.6 | 1 | bootstrap capacitor C_B, about 144 fF |
+| XRESET | nfet_01v8 | 1.5 | 0.15 | 1 | bottom plate to vss while off |
+| XBOTTOM | nfet_01v8_lvt | 2.0 | 0.15 | 1 | bottom plate to the input in phase 2 |
+| XPRE | pfet_01v8 | 0.84 | 0.5 | 2 | top plate precharge, in the boosted well |
+| XBOOST | pfet_01v8 | 2.0 | 0.15 | 2 | top plate to the NMOS gate, in the boosted well |
+| XUP | pfet_01v8 | 0.42 | 0.15 | 1 | boost switch drive, off |
+| XDN | nfet_01v8 | 1.5 | 0.3 | 1 | boost switch drive, on |
+| XCAS | nfet_01v8_lvt | 1.0 | 0.5 | 2 | cascode of the gate pull-down, gated at vdd |
+| XPD | nfet_01v8 | 0.5 | 0.15 | 1 | gate pull-down |
+| XDUMMY1 to 10 | as their rows | | 0.15 | 1 each | end dummies, source and drain on one net |
+
+The first sizes of issue 2 were Wn = 3 um and Wp = 8 um with a pfet_01v8 and C_B of about 80 fF. Section 8 gives the measurements that moved the design to the sizes above.
+
+## 5. Layout
+
+The cell is 16.95 um wide and 12.73 um high, 215.8 um2. The vss rail with its substrate tap runs along the bottom edge and the vdd rail with the n-tap of the vdd well along the top. The NMOS rows sit above the vss rail, with gate contacts and three metal2 tracks below them. The PMOS transmission gate and the boost drive pull-up share the vdd well on the left. XPRE and XBOOST sit in their own n-well on C_B's top plate, 1.27 um or more from the vdd well, with their own n-tap on cb_top. C_B lies over the right-hand rows, with its met3 bottom plate above the devices and its top plate brought down through a met3 island 1.34 um clear of the capacitor.
+
+The source and drain segments of the transmission gate are drawn 1.2 um long with two contact columns, where the minimum would be 0.35 um with one. The long segments keep the in and out columns apart, and the second contact column halves the contact resistance, which the extraction gives as 185 ohm per contact on n+ and 585 ohm on p+.
+
+NMOS dummies are gated to vss and PMOS dummies to vdd. The dummies of the boosted rows are gated to cb_top. Dummies whose gate is tied to the same net as their diffusion are dropped by LVS, and the others are in the schematic.
+
+## 6. Pair voltages
+
+The pair voltages of every device at 0.1 and 1.7 V input, at 1.62 and 1.98 V supply, off, in phase 1, in phase 2 and at the turn-on instant are tabulated in the ronmux_sw pair voltage table, which `make pairs` generates from the schematic at tt and 27 C. Its largest values per state are given in the following table.
+
+| state | largest pair voltage | device and pair | supply, input |
+|---|---|---|---|
+| off | 1.98 V | XRESET gate-source | 1.98 V, 0.1 V |
+| phase 1 | 1.98 V | XUP gate-drain | 1.98 V, 0.1 V |
+| phase 2 | 1.94 V | XBOOST gate-source | 1.98 V, 1.7 V |
+| turn-on | 2.10 V | XUP gate-drain | 1.98 V, 0.1 V |
+
+## 7. Measured figures
+
+The figures below were measured on the extracted leaf, the netlist that `signoff extract` writes with wire resistance and capacitance (parasitics = "rc"), by the CI run of commit e19c0f0 (`.ci/run` on two cores, `signoff run signoff/ronmux8.toml`, SIGNOFF OPEN). Each figure is a row of the project's own configuration, judged at every corner that the row names. The four corners of issue 2 are given in the following table, with the worst of all corners in the last column.
+
+| figure | bench | target | tt | ss_1v62_125 | ss_1v62_m40 | ff_1v98_m40 | worst, corner |
+|---|---|---|---|---|---|---|---|
+| on-resistance, 0.1 to 1.7 V, after an off phase (ohm) | sw_ron | 700 | 331 | 523 | 687 | 231 | 687, ss_1v62_m40 |
+| pair voltage held 1 ns, stiff sources (V) | sw_stress | 2.0 | 1.804 | 1.711 | 1.707 | 1.983 | 1.983, ff_1v98_m40 |
+| pair voltage at any instant (V) | sw_stress | 2.2 | 1.900 | 1.791 | 1.761 | 2.083 | 2.107, ff_1v98_125 |
+| on-resistance after 5 us of tracking (ohm) | sw_track | 1000 | | 508 | | | 508, ss_1v62_125 |
+| in to out coupling, switch off (fF) | sw_off | 1.0 | 1.532 | 1.550 | 1.528 | 1.529 | 1.572, ff_1v98_125 |
+| leakage, 1.7 V to 0.1 V across the open switch (nA) | sw_off | 134 | | 0.36 | | | 7.57, fs_1v62_125 |
+| off conductance, in and out equal (uS) | sw_off | 0.08 | 1.8e-7 | 0.0013 | 1.9e-11 | 1.2e-9 | 0.040, fs_1v62_125 |
+| on-resistance after ten 5 us tracks with 5 ns off pulses (ohm) | sw_refresh | 1000 | | 554 | 735 | | 735, ss_1v62_m40 |
+| transient against operating point of the on-resistance (%) | sw_op | 5 | 0.036 | | 0.226 | | 0.226, ss_1v62_m40 |
+
+The on-resistance peaks at 1.4 V at ss_1v62_m40, where the boost has reached its limit and the PMOS is not yet strong, and between 0.7 and 0.9 V at the hot corners. The held pair voltage of 1.983 V at ff_1v98_m40 is the gate-drain voltage of XBOOST while the switch is off, the full supply. The peak of 2.107 V at ff_1v98_125 is the drain-source voltage of XCAS at turn-off, while XPD pulls the cascode node down faster than the gate falls.
+
+The sw_track and sw_leakage rows are judged at the five 125 C corners only, since both are set by leakage. sw_track reads the on-resistance at 0.9 and 1.7 V. The sw_refresh row is run at the two slow corners only, since each run simulates 50 us. The 5 ns off pulse gave 554 ohm at ss_1v62_125 after ten cycles against 525 ohm in the first, and a further run of the same bench with 2 ns pulses gave 753 ohm (`signoff sim signoff/ronmux8.toml sw_refresh --corner ss_1v62_125 --at t_low=2n` on the extraction of the final layout). A 10 ns pulse gave 528 ohm in the same way.
+
+The sw_op row is the cross-check of fix R5. The transient on-resistance of sw_ron is compared at every input with two operating points of the extracted leaf, whose NMOS gate is driven by an ideal source at the voltage that the transient showed. The two agree within 0.23 %. The measurement code of the benches has its own tcltest cases with stand-in circuits of known value, and the stress bench was compared by hand with one waveform at ff_1v98_m40.
+
+## 8. Changes from the first sizes
+
+The first sizes missed the on-resistance target after extraction, and the off PMOS leaked far beyond its budget at the hot corners. The attempts are listed in the following table. Each was measured with `signoff sim` on the extraction of the layout as it then stood, at ss_1v62_m40 for the on-resistance and at tt for the coupling unless the row says otherwise.
+
+| step | change | on-resistance (ohm) | coupling (fF) | finding |
+|---|---|---|---|---|
+| 1 | first sizes, Wn 3 um, Wp 8 um, pfet_01v8, C_B 80.6 fF, one mcon per column | 1129 at 1.2 V | 1.90 | the schematic gave 624 ohm; the wiring on the boosted node lowered alpha from 0.89 to 0.83 |
+| 2 | mcon along the whole in and out columns | 1111 | | wire and contact resistance is about 90 ohm, measured as the gap between "rc" and "c" extraction |
+| 3 | C_B 7.25 x 7.25 um, 110 fF | 894 at 1.3 V | | alpha restored in part |
+| 4 | source and drain segments 0.6, 0.9 and 1.2 um at the first sizes | | 1.44, 1.22, 1.10 | one of the two in links removed gave 1.04 fF |
+| 5 | Wn 4 um, Wp 10 um | 718 | 1.29 | coupling grows with the total width |
+| 6 | C_B 7.25 x 8.5 um, 128 fF | 668 at 1.4 V | | target met |
+| 7 | none, leakage measured on the schematic | | | 2.64 uA from 1.7 V to 0.1 V and 2.5 uS at 1.7 V through the off pfet_01v8 at ff_1v62_125, where its gate is 80 mV below its source |
+| 8 | pfet_01v8 at L = 0.18 um with three contact columns | 764 | 1.49 | leakage 33 nA, but 0.23 uS off conductance at ff_1v62_125 |
+| 9 | pfet_01v8_hvt, Wp 12 um, two contact columns | 741 | 1.57 at ff_1v62_125 | leakage 7 nA and 0.024 uS |
+| 10 | C_B 7.25 x 9.6 um, 144 fF | 683 | | target met again |
+| 11 | XRESET 1.5 um, XDN 1.5/0.3 um | 688 | | turn-on peak at ff_1v98_m40 from 2.16 to 2.08 V |
+| 12 | XPD one finger of 0.5 um | 687 | 1.53 | turn-off peak at ff_1v98_125 from 2.31 to 2.11 V |
+
+For steps 8 and 9 the candidate devices were first compared in an operating point at W = 10 um, with `make pmos`, which runs benches/sw_pmos.sp. Off at 1.7 V source, 1.62 V gate and 0.1 V drain at ff_1v62_125, and on at 1.4 V at ss_1v62_m40, they gave the figures of the following table.
+
+| device | leakage (nA) | off conductance at 1.7 V (uS) | on-resistance at 1.4 V (ohm) |
+|---|---|---|---|
+| pfet_01v8, L = 0.15 um | 2638 | 2.50 | 646 |
+| pfet_01v8, L = 0.18 um | 44.5 | 0.150 | 807 |
+| pfet_01v8, L = 0.20 um | 5.3 | 0.049 | 928 |
+| pfet_01v8, L = 0.25 um | 0.55 | 0.0061 | 1223 |
+| pfet_01v8_hvt, L = 0.15 um | 5.9 | 0.025 | 910 |
+
+The hvt device gives the lowest off conductance for its on-resistance, so it was taken, with 20 % more width.
+
+## 9. Open items
+
+The in to out coupling of 1.57 fF misses the 1 fF target. It lies within the 2 fF per switch that the isolation budget of the architecture, section 8, allows, and with the off conductance of 0.040 uS the isolation of one open leaf into 1.12 pF at 10 MHz works out by hand to -56.5 dB at fs_1v62_125, against -55 dB. The coupling grows with the total width of the transmission gate, and the long segments have taken most of what layout alone can give. The series-shunt switch of the architecture, section 8, is the next step. The row stands in the pending list with its best figure.
+
+The following items are not measured on the leaf.
+- The sw_stress bench covers 80 ns. A 5 us track at 1.7 V lets the boosted gate creep up by 0.13 to 0.26 V through the subthreshold current of XBOTTOM, and the pair voltages over such a track are not judged by a bench yet. The block stress bench of issue 4 is to cover it.
+- The behaviour when the phases start high at power-up (fix R4) needs the decoder slice and is part of the block benches.
+- Mismatch was not simulated.
+- The cell is 216.9 um2 against the 96 um2 a switch that the area estimate of the architecture, section 4, allows. Eight of them take about 1730 um2, which still leaves the 5000 um2 of the block at about 4300 um2 with the other estimates.
