@@ -57,15 +57,15 @@ let i_off_na = max(leak_in_high, leak_in_low)
 echo "i_off_na = $&i_off_na"
 
 * The current into each out source is the transfer from its input, which
-* carries 1 V of AC. At 1 Hz its real part is the off conductance. At 10 MHz
-* the real part also holds the gate pull-down network, so only the imaginary
-* part is taken as coupling capacitance. Its sign follows the devices' charge
-* model, and the magnitude is kept.
+* carries 1 V of AC. At 1 Hz the magnitude of its real part is the off
+* conductance. At 10 MHz the real part also holds the gate pull-down
+* network, so only the imaginary part is taken as coupling capacitance. Its
+* sign follows the devices' charge model, and the magnitude is kept.
 ac lin 1 1 1
 let g_off = vector(3)
 let k = 0
 foreach name 0p1 0p9 1p7
-  let g_off[k] = 1e6*real(i(vout_$name))
+  let g_off[k] = 1e6*abs(real(i(vout_$name)))
   let point    = g_off[k]
   echo "g_off_us_$name = $&point"
   let k = k + 1
