@@ -14,6 +14,7 @@ namespace eval ::stress {
 }
 
 source [file join $::stress::root ronmux held.tcl]
+source [file join $::stress::root ronmux netlist.tcl]
 
 # ---------------------------------------------------------------------------
 # Netlist
@@ -23,33 +24,7 @@ source [file join $::stress::root ronmux held.tcl]
 # elements are parasitics and other sky130_fd_pr__ devices are not MOS, so
 # both are passed over. Any other element could hide a MOS and is an error.
 proc ::stress::read_netlist {path cell} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # Logical lines. Blank and comment lines are dropped first, because
-    # ngspice joins a continuation to the card above a comment.
-    set cards {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $cards] == 0} {
-                error "$path line $number continues no line"
-            }
-            lassign [lindex $cards end] first previous
-            lset cards end [list $first "$previous [string range $line 1 end]"]
-        } else {
-            lappend cards [list $number $line]
-        }
-    }
+    set cards [::netlist::cards $path]
 
     # subcircuit
     set ports   {}

@@ -15,41 +15,11 @@ namespace eval ::sw_op {
     variable slack    1e-3
 }
 
+source [file join $::sw_op::root ronmux netlist.tcl]
+
 # ---------------------------------------------------------------------------
 # Netlist
 # ---------------------------------------------------------------------------
-
-# Logical cards of a SPICE file as {number text} pairs. Blank and comment
-# lines are dropped first, because ngspice joins a continuation to the card
-# above a comment.
-proc ::sw_op::read_cards {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set cards {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $cards] == 0} {
-                error "$path line $number continues no line"
-            }
-            lassign [lindex $cards end] first previous
-            lset cards end [list $first "$previous [string trim [string range $line 1 end]]"]
-        } else {
-            lappend cards [list $number $line]
-        }
-    }
-    return $cards
-}
 
 # Nodes of one element card. Only the element kinds of a schematic or a
 # Magic extraction are known, and any other card is an error.
@@ -88,7 +58,7 @@ proc ::sw_op::card_nodes {path number line} {
 # port, under the name gated. Pieces of an extracted net, node__*, stay
 # inside, since the named node is the one that the rest hangs from.
 proc ::sw_op::gate_subcircuit {path cell node gated} {
-    set cards [read_cards $path]
+    set cards [::netlist::cards $path]
 
     set ports  {}
     set extras {}
