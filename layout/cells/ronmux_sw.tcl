@@ -15,9 +15,9 @@ erase *
 # ---------------------------------------------------------------------------
 
 # Source and drain segments of the transmission gate are drawn 1.2 um long,
-# not at the 0.35 um minimum, to keep in and out apart. This roughly halved
-# the extracted in to out coupling. Everything right of row A moves over by
-# the extra length.
+# not at the 0.35 um minimum, to keep in and out apart, and carry two contact
+# columns, since a p+ contact is 585 ohm. Everything right of row A moves
+# over by the extra length.
 set n_finger       2.00
 set p_finger       6.00
 set segment        1.20
@@ -261,12 +261,11 @@ foreach column {d1 d2 d3} {
     draw::mcon_strip $x $p_bottom $e_top
 }
 
-# both in columns joined over the out column
-foreach y [list $m1] {
-    draw::via1 [dict get $a d1] $y
-    draw::via1 [dict get $a d3] $y
-    draw::hwire metal2 $y [dict get $a d1] [dict get $a d3] $track_width
-}
+# both in columns joined once over the out column, since a second link
+# added 0.06 fF of coupling to out
+draw::via1 [dict get $a d1] $m1
+draw::via1 [dict get $a d3] $m1
+draw::hwire metal2 $m1 [dict get $a d1] [dict get $a d3] $track_width
 
 # ---------------------------------------------------------------------------
 # PMOS row F: boost-drive pull-up, in the vdd well
