@@ -9,7 +9,7 @@ XMN       in          gate         out        vss    sky130_fd_pr__nfet_01v8    
 XMP       in          phase1_b     out        vdd    sky130_fd_pr__pfet_01v8_hvt  w=12   l=0.15
 
 * bootstrap capacitor, top plate first
-XCB       cb_top      cb_bottom                      sky130_fd_pr__cap_mim_m3_1   w=7.25 l=9.6
+XCB       cb_top      cb_bottom                      sky130_fd_pr__cap_mim_m3_1   w=7.25 l=11
 
 * bottom plate to vss while off, to the input in phase 2
 XRESET    cb_bottom   phase2_b     vss        vss    sky130_fd_pr__nfet_01v8      w=1.5  l=0.15

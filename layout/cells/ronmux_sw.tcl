@@ -435,9 +435,9 @@ draw::hwire metal2 $m3 $riser_gate $x $track_width
 # ---------------------------------------------------------------------------
 
 set cap_left   [expr {6.90 + $widening}]
-set cap_bottom 2.40
+set cap_bottom 1.00
 set cap_width  7.25
-set cap_length 9.60
+set cap_length 11.00
 set cap_right  [expr {$cap_left + $cap_width}]
 set cap_top    [expr {$cap_bottom + $cap_length}]
 

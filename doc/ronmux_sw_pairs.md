@@ -7,23 +7,23 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | device | model | supply (V) | input (V) | state | vgs (V) | vgd (V) | vds (V) |
 |---|---|---|---|---|---|---|---|
 | XMN | nfet_01v8 | 1.62 | 0.10 | off | -1.70 | -0.10 | -1.60 |
-| XMN | nfet_01v8 | 1.62 | 0.10 | phase 1 | 1.34 | 1.39 | -0.05 |
-| XMN | nfet_01v8 | 1.62 | 0.10 | phase 2 | 1.48 | 1.48 | 0.00 |
-| XMN | nfet_01v8 | 1.62 | 0.10 | turn-on | -1.70 | 1.48 | -1.60 |
+| XMN | nfet_01v8 | 1.62 | 0.10 | phase 1 | 1.36 | 1.40 | -0.04 |
+| XMN | nfet_01v8 | 1.62 | 0.10 | phase 2 | 1.50 | 1.50 | 0.00 |
+| XMN | nfet_01v8 | 1.62 | 0.10 | turn-on | -1.70 | 1.50 | -1.60 |
 | XMN | nfet_01v8 | 1.62 | 1.70 | off | -0.10 | -1.70 | 1.60 |
-| XMN | nfet_01v8 | 1.62 | 1.70 | phase 1 | -0.12 | -0.18 | 0.05 |
-| XMN | nfet_01v8 | 1.62 | 1.70 | phase 2 | 0.93 | 0.93 | -0.00 |
-| XMN | nfet_01v8 | 1.62 | 1.70 | turn-on | 1.16 | -1.71 | 1.60 |
+| XMN | nfet_01v8 | 1.62 | 1.70 | phase 1 | -0.11 | -0.16 | 0.05 |
+| XMN | nfet_01v8 | 1.62 | 1.70 | phase 2 | 0.94 | 0.94 | -0.00 |
+| XMN | nfet_01v8 | 1.62 | 1.70 | turn-on | 1.17 | -1.71 | 1.60 |
 | XMN | nfet_01v8 | 1.98 | 0.10 | off | -1.70 | -0.10 | -1.60 |
-| XMN | nfet_01v8 | 1.98 | 0.10 | phase 1 | 1.71 | 1.71 | -0.00 |
-| XMN | nfet_01v8 | 1.98 | 0.10 | phase 2 | 1.81 | 1.81 | 0.00 |
-| XMN | nfet_01v8 | 1.98 | 0.10 | turn-on | 1.81 | 1.81 | -1.60 |
+| XMN | nfet_01v8 | 1.98 | 0.10 | phase 1 | 1.73 | 1.73 | -0.00 |
+| XMN | nfet_01v8 | 1.98 | 0.10 | phase 2 | 1.83 | 1.83 | 0.00 |
+| XMN | nfet_01v8 | 1.98 | 0.10 | turn-on | 1.83 | 1.83 | -1.60 |
 | XMN | nfet_01v8 | 1.98 | 1.70 | off | -0.10 | -1.70 | 1.60 |
-| XMN | nfet_01v8 | 1.98 | 1.70 | phase 1 | 0.21 | 0.15 | 0.05 |
-| XMN | nfet_01v8 | 1.98 | 1.70 | phase 2 | 1.56 | 1.56 | -0.00 |
-| XMN | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.52 | -1.72 | 1.60 |
+| XMN | nfet_01v8 | 1.98 | 1.70 | phase 1 | 0.22 | 0.17 | 0.05 |
+| XMN | nfet_01v8 | 1.98 | 1.70 | phase 2 | 1.58 | 1.58 | -0.00 |
+| XMN | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.53 | -1.72 | 1.60 |
 | XMP | pfet_01v8_hvt | 1.62 | 0.10 | off | -0.08 | 1.52 | -1.60 |
-| XMP | pfet_01v8_hvt | 1.62 | 0.10 | phase 1 | -0.15 | -0.10 | -0.05 |
+| XMP | pfet_01v8_hvt | 1.62 | 0.10 | phase 1 | -0.14 | -0.10 | -0.04 |
 | XMP | pfet_01v8_hvt | 1.62 | 0.10 | phase 2 | -0.10 | -0.10 | 0.00 |
 | XMP | pfet_01v8_hvt | 1.62 | 0.10 | turn-on | -1.67 | 1.52 | -1.60 |
 | XMP | pfet_01v8_hvt | 1.62 | 1.70 | off | 1.52 | -0.08 | 1.60 |
@@ -53,7 +53,7 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XRESET | nfet_01v8 | 1.98 | 1.70 | off | 1.98 | 1.98 | 0.00 |
 | XRESET | nfet_01v8 | 1.98 | 1.70 | phase 1 | 1.98 | 1.98 | 0.00 |
 | XRESET | nfet_01v8 | 1.98 | 1.70 | phase 2 | 0.00 | -1.46 | 1.46 |
-| XRESET | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.98 | 2.09 | 1.39 |
+| XRESET | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.98 | 2.10 | 1.39 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 0.10 | off | -0.00 | -0.10 | 0.10 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 0.10 | phase 1 | 0.00 | -0.10 | 0.10 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 0.10 | phase 2 | 1.52 | 1.52 | 0.00 |
@@ -69,39 +69,39 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | off | -0.00 | -1.70 | 1.70 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | phase 1 | -0.00 | -1.70 | 1.70 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | phase 2 | 0.52 | 0.28 | 0.24 |
-| XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 1.04 | -1.70 | 1.81 |
+| XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 1.04 | -1.70 | 1.82 |
 | XPRE | pfet_01v8 | 1.62 | 0.10 | off | -1.62 | -1.62 | 0.00 |
-| XPRE | pfet_01v8 | 1.62 | 0.10 | phase 1 | -0.00 | -0.13 | 0.13 |
-| XPRE | pfet_01v8 | 1.62 | 0.10 | phase 2 | -0.00 | -0.04 | 0.04 |
-| XPRE | pfet_01v8 | 1.62 | 0.10 | turn-on | -1.70 | -1.64 | 0.16 |
+| XPRE | pfet_01v8 | 1.62 | 0.10 | phase 1 | -0.00 | -0.12 | 0.12 |
+| XPRE | pfet_01v8 | 1.62 | 0.10 | phase 2 | -0.00 | -0.02 | 0.02 |
+| XPRE | pfet_01v8 | 1.62 | 0.10 | turn-on | -1.70 | -1.63 | 0.16 |
 | XPRE | pfet_01v8 | 1.62 | 1.70 | off | -1.62 | -1.62 | 0.00 |
-| XPRE | pfet_01v8 | 1.62 | 1.70 | phase 1 | 0.00 | -0.10 | 0.10 |
-| XPRE | pfet_01v8 | 1.62 | 1.70 | phase 2 | -0.00 | 1.01 | -1.01 |
-| XPRE | pfet_01v8 | 1.62 | 1.70 | turn-on | -1.70 | -1.63 | -0.95 |
+| XPRE | pfet_01v8 | 1.62 | 1.70 | phase 1 | 0.00 | -0.08 | 0.08 |
+| XPRE | pfet_01v8 | 1.62 | 1.70 | phase 2 | -0.00 | 1.02 | -1.02 |
+| XPRE | pfet_01v8 | 1.62 | 1.70 | turn-on | -1.70 | -1.63 | -0.96 |
 | XPRE | pfet_01v8 | 1.98 | 0.10 | off | -1.98 | -1.98 | 0.00 |
-| XPRE | pfet_01v8 | 1.98 | 0.10 | phase 1 | -0.00 | -0.17 | 0.17 |
-| XPRE | pfet_01v8 | 1.98 | 0.10 | phase 2 | -0.00 | -0.07 | 0.07 |
-| XPRE | pfet_01v8 | 1.98 | 0.10 | turn-on | -2.06 | -2.00 | 0.22 |
+| XPRE | pfet_01v8 | 1.98 | 0.10 | phase 1 | -0.00 | -0.15 | 0.15 |
+| XPRE | pfet_01v8 | 1.98 | 0.10 | phase 2 | -0.00 | -0.05 | 0.05 |
+| XPRE | pfet_01v8 | 1.98 | 0.10 | turn-on | -2.06 | -2.00 | 0.21 |
 | XPRE | pfet_01v8 | 1.98 | 1.70 | off | -1.98 | -1.98 | 0.00 |
-| XPRE | pfet_01v8 | 1.98 | 1.70 | phase 1 | 0.00 | -0.13 | 0.13 |
-| XPRE | pfet_01v8 | 1.98 | 1.70 | phase 2 | -0.00 | 1.28 | -1.28 |
-| XPRE | pfet_01v8 | 1.98 | 1.70 | turn-on | -2.06 | -2.00 | -1.22 |
+| XPRE | pfet_01v8 | 1.98 | 1.70 | phase 1 | 0.00 | -0.11 | 0.11 |
+| XPRE | pfet_01v8 | 1.98 | 1.70 | phase 2 | -0.00 | 1.30 | -1.30 |
+| XPRE | pfet_01v8 | 1.98 | 1.70 | turn-on | -2.06 | -2.00 | -1.24 |
 | XBOOST | pfet_01v8 | 1.62 | 0.10 | off | 0.00 | 1.62 | -1.62 |
-| XBOOST | pfet_01v8 | 1.62 | 0.10 | phase 1 | -1.49 | -1.49 | -0.00 |
-| XBOOST | pfet_01v8 | 1.62 | 0.10 | phase 2 | -1.48 | -1.48 | -0.00 |
-| XBOOST | pfet_01v8 | 1.62 | 0.10 | turn-on | -1.55 | 1.76 | -1.70 |
+| XBOOST | pfet_01v8 | 1.62 | 0.10 | phase 1 | -1.50 | -1.50 | -0.00 |
+| XBOOST | pfet_01v8 | 1.62 | 0.10 | phase 2 | -1.50 | -1.50 | -0.00 |
+| XBOOST | pfet_01v8 | 1.62 | 0.10 | turn-on | -1.56 | 1.76 | -1.70 |
 | XBOOST | pfet_01v8 | 1.62 | 1.70 | off | 0.00 | 1.62 | -1.62 |
-| XBOOST | pfet_01v8 | 1.62 | 1.70 | phase 1 | -1.52 | -1.52 | 0.00 |
-| XBOOST | pfet_01v8 | 1.62 | 1.70 | phase 2 | -1.63 | -1.63 | -0.00 |
-| XBOOST | pfet_01v8 | 1.62 | 1.70 | turn-on | -1.65 | 1.76 | -1.70 |
+| XBOOST | pfet_01v8 | 1.62 | 1.70 | phase 1 | -1.54 | -1.54 | 0.00 |
+| XBOOST | pfet_01v8 | 1.62 | 1.70 | phase 2 | -1.64 | -1.64 | -0.00 |
+| XBOOST | pfet_01v8 | 1.62 | 1.70 | turn-on | -1.67 | 1.76 | -1.70 |
 | XBOOST | pfet_01v8 | 1.98 | 0.10 | off | 0.00 | 1.98 | -1.98 |
-| XBOOST | pfet_01v8 | 1.98 | 0.10 | phase 1 | -1.81 | -1.81 | -0.00 |
-| XBOOST | pfet_01v8 | 1.98 | 0.10 | phase 2 | -1.81 | -1.81 | -0.00 |
-| XBOOST | pfet_01v8 | 1.98 | 0.10 | turn-on | -1.88 | 2.09 | -2.06 |
+| XBOOST | pfet_01v8 | 1.98 | 0.10 | phase 1 | -1.83 | -1.83 | -0.00 |
+| XBOOST | pfet_01v8 | 1.98 | 0.10 | phase 2 | -1.83 | -1.83 | -0.00 |
+| XBOOST | pfet_01v8 | 1.98 | 0.10 | turn-on | -1.89 | 2.09 | -2.06 |
 | XBOOST | pfet_01v8 | 1.98 | 1.70 | off | 0.00 | 1.98 | -1.98 |
-| XBOOST | pfet_01v8 | 1.98 | 1.70 | phase 1 | -1.85 | -1.85 | 0.00 |
-| XBOOST | pfet_01v8 | 1.98 | 1.70 | phase 2 | -1.94 | -1.94 | -0.00 |
-| XBOOST | pfet_01v8 | 1.98 | 1.70 | turn-on | -1.98 | 2.09 | -2.06 |
+| XBOOST | pfet_01v8 | 1.98 | 1.70 | phase 1 | -1.87 | -1.87 | 0.00 |
+| XBOOST | pfet_01v8 | 1.98 | 1.70 | phase 2 | -1.96 | -1.96 | -0.00 |
+| XBOOST | pfet_01v8 | 1.98 | 1.70 | turn-on | -1.99 | 2.09 | -2.06 |
 | XUP | pfet_01v8 | 1.62 | 0.10 | off | -1.62 | -1.62 | -0.00 |
 | XUP | pfet_01v8 | 1.62 | 0.10 | phase 1 | 0.00 | 1.62 | -1.62 |
 | XUP | pfet_01v8 | 1.62 | 0.10 | phase 2 | 0.00 | 1.52 | -1.52 |
@@ -133,23 +133,23 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XDN | nfet_01v8 | 1.98 | 1.70 | off | -0.00 | -1.98 | 1.98 |
 | XDN | nfet_01v8 | 1.98 | 1.70 | phase 1 | 1.98 | 1.98 | 0.00 |
 | XDN | nfet_01v8 | 1.98 | 1.70 | phase 2 | 0.52 | 0.66 | -0.14 |
-| XDN | nfet_01v8 | 1.98 | 1.70 | turn-on | 2.09 | 2.10 | 2.07 |
+| XDN | nfet_01v8 | 1.98 | 1.70 | turn-on | 2.10 | 2.10 | 2.07 |
 | XCAS | nfet_01v8_lvt | 1.62 | 0.10 | off | 1.62 | 1.62 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 1 | 0.56 | 0.13 | 0.43 |
-| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 2 | 0.47 | 0.04 | 0.44 |
-| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | turn-on | 1.64 | 1.64 | 0.56 |
+| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 1 | 0.56 | 0.12 | 0.44 |
+| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 2 | 0.47 | 0.02 | 0.45 |
+| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | turn-on | 1.64 | 1.63 | 0.57 |
 | XCAS | nfet_01v8_lvt | 1.62 | 1.70 | off | 1.62 | 1.62 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 1 | 0.56 | 0.10 | 0.46 |
-| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 2 | 0.47 | -1.01 | 1.47 |
-| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | turn-on | 1.64 | 1.63 | 1.46 |
+| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 1 | 0.56 | 0.08 | 0.47 |
+| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 2 | 0.47 | -1.02 | 1.49 |
+| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | turn-on | 1.64 | 1.63 | 1.48 |
 | XCAS | nfet_01v8_lvt | 1.98 | 0.10 | off | 1.98 | 1.98 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 1 | 0.59 | 0.17 | 0.42 |
-| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 2 | 0.51 | 0.07 | 0.43 |
-| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 2.01 | 2.00 | 0.58 |
+| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 1 | 0.59 | 0.15 | 0.44 |
+| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 2 | 0.51 | 0.05 | 0.45 |
+| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 2.01 | 2.00 | 0.60 |
 | XCAS | nfet_01v8_lvt | 1.98 | 1.70 | off | 1.98 | 1.98 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 1 | 0.59 | 0.13 | 0.47 |
-| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 2 | 0.50 | -1.28 | 1.78 |
-| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 2.01 | 2.00 | 1.76 |
+| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 1 | 0.59 | 0.11 | 0.48 |
+| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 2 | 0.50 | -1.30 | 1.80 |
+| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 2.01 | 2.00 | 1.78 |
 | XPD | nfet_01v8 | 1.62 | 0.10 | off | 1.62 | 1.62 | 0.00 |
 | XPD | nfet_01v8 | 1.62 | 0.10 | phase 1 | 0.00 | -1.06 | 1.06 |
 | XPD | nfet_01v8 | 1.62 | 0.10 | phase 2 | 0.00 | -1.15 | 1.15 |
@@ -327,4 +327,4 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | phase 2 | -1.48 | -1.48 | 0.00 |
 | XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | turn-on | -1.43 | -1.43 | 0.00 |
 
-Largest magnitude per state: off 1.98 V (XRESET vgs, 1.98 V supply, 0.10 V in); phase 1 1.98 V (XUP vgd, 1.98 V supply, 0.10 V in); phase 2 1.94 V (XBOOST vgs, 1.98 V supply, 1.70 V in); turn-on 2.10 V (XUP vgd, 1.98 V supply, 0.10 V in).
+Largest magnitude per state: off 1.98 V (XRESET vgs, 1.98 V supply, 0.10 V in); phase 1 1.98 V (XUP vgd, 1.98 V supply, 0.10 V in); phase 2 1.96 V (XBOOST vgs, 1.98 V supply, 1.70 V in); turn-on 2.10 V (XUP vgd, 1.98 V supply, 0.10 V in).
