@@ -27,7 +27,7 @@ The ports are listed in the following table in the order of the schematic.
 
 With phase1 and phase2 low the channel is open. C_B's top plate is charged to vdd through XPRE, its bottom plate is held at vss by XRESET, and the NMOS gate is held at vss through the cascode XCAS and the pull-down XPD. phase1 then rises and phase2 follows 2 ns later in every bench of this note. Both phases fall together at turn-off.
 
-The channel needs an off phase before its first turn-on, because C_B is charged only while the channel is off. The architecture asks for en to be low for 20 ns after power-up and at least once in every 5 us of tracking. Each off phase must also be long enough to recharge C_B. Ten tracks of 5 us, each followed by an off pulse of 5 ns, raised the on-resistance by at most 7 % at the slow corners, while pulses of 2 ns raised it by 43 % at ss_1v62_125 (section 7). The minimum off pulse of the leaf is therefore 5 ns, measured from the fall of both phases to the rise of phase1. The decoder slice adds its own delays to this figure for the en pin of the block.
+The channel needs an off phase before its first turn-on, because C_B is charged only while the channel is off. The architecture asks for en to be low for 20 ns after power-up and at least once in every 5 us of tracking. Each off phase must also be long enough to recharge C_B. Ten tracks of 5 us, each followed by an off pulse of 5 ns, raised the on-resistance by at most 11 % at the slow corners, while pulses of 2 ns raised it by 44 % at ss_1v62_125 (section 7). The minimum off pulse of the leaf is therefore 5 ns, measured from the fall of both phases to the rise of phase1. The decoder slice adds its own delays to this figure for the en pin of the block.
 
 ## 4. Devices
 
@@ -37,7 +37,7 @@ The devices are listed in the following table. Every device on a boosted node ha
 |---|---|---|---|---|---|
 | XMN | nfet_01v8 | 4.0 | 0.15 | 2 | transmission gate NMOS, gate boosted |
 | XMP | pfet_01v8_hvt | 12.0 | 0.15 | 2 | transmission gate PMOS |
-| XCB | cap_mim_m3_1 | 7.25 | 9.6 | 1 | bootstrap capacitor C_B, about 144 fF |
+| XCB | cap_mim_m3_1 | 7.25 | 11.0 | 1 | bootstrap capacitor C_B, 165 fF by the kit's model |
 | XRESET | nfet_01v8 | 1.5 | 0.15 | 1 | bottom plate to vss while off |
 | XBOTTOM | nfet_01v8_lvt | 2.0 | 0.15 | 1 | bottom plate to the input in phase 2 |
 | XPRE | pfet_01v8 | 0.84 | 0.5 | 2 | top plate precharge, in the boosted well |
@@ -52,7 +52,7 @@ The first sizes of issue 2 were Wn = 3 um and Wp = 8 um with a pfet_01v8 and C_B
 
 ## 5. Layout
 
-The cell is 16.95 um wide and 12.73 um high, 215.8 um2. The vss rail with its substrate tap runs along the bottom edge and the vdd rail with the n-tap of the vdd well along the top. The NMOS rows sit above the vss rail, with gate contacts and three metal2 tracks below them. The PMOS transmission gate and the boost drive pull-up share the vdd well on the left. XPRE and XBOOST sit in their own n-well on C_B's top plate, 1.27 um or more from the vdd well, with their own n-tap on cb_top. C_B lies over the right-hand rows, with its met3 bottom plate above the devices and its top plate brought down through a met3 island 1.34 um clear of the capacitor.
+The cell is drawn on a 16.95 by 12.73 um frame, and the sign-off gives its bounding box as 216.9 um2. The vss rail with its substrate tap runs along the bottom edge and the vdd rail with the n-tap of the vdd well along the top. The NMOS rows sit above the vss rail, with gate contacts and three metal2 tracks below them. The PMOS transmission gate and the boost drive pull-up share the vdd well on the left. XPRE and XBOOST sit in their own n-well on C_B's top plate, 1.27 um or more from the vdd well, with their own n-tap on cb_top. C_B lies over the right-hand rows and the tracks below them, with its met3 bottom plate above the devices and its top plate brought down through a met3 island 1.34 um clear of the capacitor.
 
 The source and drain segments of the transmission gate are drawn 1.2 um long with two contact columns, where the minimum would be 0.35 um with one. The long segments keep the in and out columns apart, and the second contact column halves the contact resistance, which the extraction gives as 185 ohm per contact on n+ and 585 ohm on p+.
 
@@ -71,25 +71,27 @@ The pair voltages of every device at 0.1 and 1.7 V input, at 1.62 and 1.98 V sup
 
 ## 7. Measured figures
 
-The figures below were measured on the extracted leaf, the netlist that `signoff extract` writes with wire resistance and capacitance (parasitics = "rc"), by the CI run of commit e19c0f0 (`.ci/run` on two cores, `signoff run signoff/ronmux8.toml`, SIGNOFF OPEN). Each figure is a row of the project's own configuration, judged at every corner that the row names. The four corners of issue 2 are given in the following table, with the worst of all corners in the last column.
+The figures below were measured on the extracted leaf, the netlist that `signoff extract` writes with wire resistance and capacitance (parasitics = "rc"), by the CI run of commit 1a59044 (`.ci/run` in a fresh clone on two cores, `signoff run signoff/ronmux8.toml`, SIGNOFF OPEN). Each figure is a row of the project's own configuration, judged at every corner that the row names. The four corners of issue 2 are given in the following table, with the worst of all corners in the last column.
 
 | figure | bench | target | tt | ss_1v62_125 | ss_1v62_m40 | ff_1v98_m40 | worst, corner |
 |---|---|---|---|---|---|---|---|
-| on-resistance, 0.1 to 1.7 V, after an off phase (ohm) | sw_ron | 700 | 331 | 523 | 687 | 231 | 687, ss_1v62_m40 |
+| on-resistance, 0.1 to 1.7 V, after an off phase (ohm) | sw_ron | 700 | 324 | 507 | 648 | 228 | 648, ss_1v62_m40 |
 | pair voltage held 1 ns, stiff sources (V) | sw_stress | 2.0 | 1.804 | 1.711 | 1.707 | 1.983 | 1.983, ff_1v98_m40 |
-| pair voltage at any instant (V) | sw_stress | 2.2 | 1.900 | 1.791 | 1.761 | 2.083 | 2.107, ff_1v98_125 |
-| on-resistance after 5 us of tracking (ohm) | sw_track | 1000 | | 508 | | | 508, ss_1v62_125 |
+| pair voltage at any instant (V) | sw_stress | 2.2 | 1.901 | 1.792 | 1.762 | 2.084 | 2.125, ff_1v98_125 |
+| on-resistance after 5 us of tracking (ohm) | sw_track | 1000 | | 492 | | | 492, ss_1v62_125 |
 | in to out coupling, switch off (fF) | sw_off | 1.0 | 1.532 | 1.550 | 1.528 | 1.529 | 1.572, ff_1v98_125 |
 | leakage, 1.7 V to 0.1 V across the open switch (nA) | sw_off | 134 | | 0.36 | | | 7.57, fs_1v62_125 |
 | off conductance, in and out equal (uS) | sw_off | 0.08 | 1.8e-7 | 0.0013 | 1.9e-11 | 1.2e-9 | 0.040, fs_1v62_125 |
-| on-resistance after ten 5 us tracks with 5 ns off pulses (ohm) | sw_refresh | 1000 | | 554 | 735 | | 735, ss_1v62_m40 |
-| transient against operating point of the on-resistance (%) | sw_op | 5 | 0.036 | | 0.226 | | 0.226, ss_1v62_m40 |
+| on-resistance after ten 5 us tracks with 5 ns off pulses (ohm) | sw_refresh | 1000 | | 540 | 716 | | 716, ss_1v62_m40 |
+| transient against operating point of the on-resistance (%) | sw_op | 5 | 0.031 | | 0.192 | | 0.192, ss_1v62_m40 |
 
-The on-resistance peaks at 1.4 V at ss_1v62_m40, where the boost has reached its limit and the PMOS is not yet strong, and between 0.7 and 0.9 V at the hot corners. The held pair voltage of 1.983 V at ff_1v98_m40 is the gate-drain voltage of XBOOST while the switch is off, the full supply. The peak of 2.107 V at ff_1v98_125 is the drain-source voltage of XCAS at turn-off, while XPD pulls the cascode node down faster than the gate falls.
+The on-resistance peaks at 1.4 V at ss_1v62_m40, where the boost has reached its limit and the PMOS is not yet strong, and between 0.7 and 0.9 V at the hot corners. The held pair voltage of 1.983 V at ff_1v98_m40 lies between the gate of XBOOST and the NMOS gate net while the switch is off, the full supply. The peak of 2.125 V at ff_1v98_125 is the drain-source voltage of XCAS at turn-off, while XPD pulls the cascode node down faster than the gate falls. The peak of 2.084 V at ff_1v98_m40 is the gate-source voltage of XDN at turn-on, when the charge shared from C_B's top plate pulls its bottom plate below vss.
 
-The sw_track and sw_leakage rows are judged at the five 125 C corners only, since both are set by leakage. sw_track reads the on-resistance at 0.9 and 1.7 V. The sw_refresh row is run at the two slow corners only, since each run simulates 50 us. The 5 ns off pulse gave 554 ohm at ss_1v62_125 after ten cycles against 525 ohm in the first, and a further run of the same bench with 2 ns pulses gave 753 ohm (`signoff sim signoff/ronmux8.toml sw_refresh --corner ss_1v62_125 --at t_low=2n` on the extraction of the final layout). A 10 ns pulse gave 528 ohm in the same way.
+Magic's extraction counts the met4 over met3 field of C_B a second time, as 6.7 fF between the plates (the architecture, section 3.5). The discount that removes it is not built yet, so the rows above run on the undiscounted extraction, which overstates the boost. With the term cut by hand to the 0.99 fF of wiring in one extracted netlist at ss_1v62_m40, sw_ron read 660 ohm against 648 ohm (ngspice in the run folder of `signoff sim signoff/ronmux8.toml sw_ron --corner ss_1v62_m40`, with the edited netlist).
 
-The sw_op row is the cross-check of fix R5. The transient on-resistance of sw_ron is compared at every input with two operating points of the extracted leaf, whose NMOS gate is driven by an ideal source at the voltage that the transient showed. The two agree within 0.23 %. The measurement code of the benches has its own tcltest cases with stand-in circuits of known value, and the stress bench was compared by hand with one waveform at ff_1v98_m40.
+The sw_track and sw_leakage rows are judged at the five 125 C corners only, since both are set by leakage. sw_track reads the on-resistance at 0.9 and 1.7 V. The sw_refresh row is run at the two slow corners only, since each run simulates 50 us. With 5 ns off pulses the on-resistance after ten cycles was 540 ohm at ss_1v62_125, against 509 ohm in the first cycle, and 716 ohm at ss_1v62_m40 against 648 ohm. Two further runs of the same bench at ss_1v62_125 gave 731 ohm after ten cycles of 2 ns pulses and 514 ohm with 10 ns pulses (`signoff sim signoff/ronmux8.toml sw_refresh --corner ss_1v62_125 --at t_low=2n`, and 10n, on commit 1a59044).
+
+The sw_op row is the cross-check of fix R5. The transient on-resistance of sw_ron is compared at every input with two operating points of the extracted leaf, whose NMOS gate is driven by an ideal source at the voltage that the transient showed. The two agree within 0.2 %. The measurement code of the benches has its own tcltest cases with stand-in circuits of known value, and the stress bench was compared by hand with one waveform at ff_1v98_m40.
 
 ## 8. Changes from the first sizes
 
@@ -109,6 +111,7 @@ The first sizes missed the on-resistance target after extraction, and the off PM
 | 10 | C_B 7.25 x 9.6 um, 144 fF | 683 | | target met again |
 | 11 | XRESET 1.5 um, XDN 1.5/0.3 um | 688 | | turn-on peak at ff_1v98_m40 from 2.16 to 2.08 V |
 | 12 | XPD one finger of 0.5 um | 687 | 1.53 | turn-off peak at ff_1v98_125 from 2.31 to 2.11 V |
+| 13 | C_B 7.25 x 11.0 um, 165 fF, over the lower tracks | 648 | 1.53 | 660 ohm with the MIM field counted once |
 
 For steps 8 and 9 the candidate devices were first compared in an operating point at W = 10 um, with `make pmos`, which runs benches/sw_pmos.sp. Off at 1.7 V source, 1.62 V gate and 0.1 V drain at ff_1v62_125, and on at 1.4 V at ss_1v62_m40, they gave the figures of the following table.
 
@@ -130,4 +133,5 @@ The following items are not measured on the leaf.
 - The sw_stress bench covers 80 ns. A 5 us track at 1.7 V lets the boosted gate creep up by 0.13 to 0.26 V through the subthreshold current of XBOTTOM, and the pair voltages over such a track are not judged by a bench yet. The block stress bench of issue 4 is to cover it.
 - The behaviour when the phases start high at power-up (fix R4) needs the decoder slice and is part of the block benches.
 - Mismatch was not simulated.
+- The rows run on an extraction that counts the MIM field twice, as section 7 says, until the discount of the architecture, section 3.5, is built.
 - The cell is 216.9 um2 against the 96 um2 a switch that the area estimate of the architecture, section 4, allows. Eight of them take about 1730 um2, which still leaves the 5000 um2 of the block at about 4300 um2 with the other estimates.
