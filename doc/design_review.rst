@@ -130,7 +130,7 @@ given in the following table.
      - Transient on-resistance bench, checked at one point against an
        operating-point sweep with an ideal source at the boosted gate
        voltage.
-     - For the leaf, as sw_ron and sw_op, which agree within 0.23 %. The
+     - For the leaf, as sw_ron and sw_op, which agree within 0.2 %. The
        block ron bench is not built.
    * - R6
      - The on-resistance tables use the wrong gate drive.
@@ -286,12 +286,12 @@ following table.
        falls cycle by cycle towards the plain gate's tens of kohm.
      - fixed for the leaf, datasheet not written
      - The case held in part. With 2 ns off pulses the on-resistance at
-       ss_1v62_125 rose from 525 to 753 ohm over ten cycles. With 5 ns it
-       rose to 554 ohm and held. The minimum off pulse of the leaf is 5 ns,
+       ss_1v62_125 rose from 509 to 731 ohm over ten cycles. With 5 ns it
+       rose to 540 ohm and held. The minimum off pulse of the leaf is 5 ns,
        stated in its design note, and the row sw_refresh holds it at the
        two slow corners. The block datasheet must add the decoder's delays
        to it for the en pin.
-     - 735 ohm at ss_1v62_m40 after ten cycles (sw_refresh)
+     - 716 ohm at ss_1v62_m40 after ten cycles (sw_refresh)
    * - 5
      - vref has no stated range. At a 0.9 V reference the NMOS inversion
        capacitors of the decoupling have too little gate bias for the
