@@ -54,19 +54,19 @@ The first sizes of issue 2 were Wn = 3 um and Wp = 8 um with a pfet_01v8 and C_B
 
 The cell is drawn on a 16.95 by 12.73 um frame, and the sign-off gives its bounding box as 216.9 um2. The vss rail with its substrate tap runs along the bottom edge and the vdd rail with the n-tap of the vdd well along the top. The NMOS rows sit above the vss rail, with gate contacts and three metal2 tracks below them. The PMOS transmission gate and the boost drive pull-up share the vdd well on the left. XPRE and XBOOST sit in their own n-well on C_B's top plate, 1.27 um or more from the vdd well, with their own n-tap on cb_top. C_B lies over the right-hand rows and the tracks below them, with its met3 bottom plate above the devices and its top plate brought down through a met3 island 1.34 um clear of the capacitor.
 
-The source and drain segments of the transmission gate are drawn 1.2 um long with two contact columns, where the minimum would be 0.35 um with one. The long segments keep the in and out columns apart, and the second contact column halves the contact resistance, which the extraction gives as 185 ohm per contact on n+ and 585 ohm on p+.
+The source and drain segments of the transmission gate are drawn 1.2 um long with two contact columns, where the minimum would be 0.35 um with one. The long segments keep the in and out columns apart, and the second contact column halves the contact resistance, which Magic's technology file sets at 185 ohm per contact on n+ and 585 ohm on p+.
 
 NMOS dummies are gated to vss and PMOS dummies to vdd. The dummies of the boosted rows are gated to cb_top. Dummies whose gate is tied to the same net as their diffusion are dropped by LVS, and the others are in the schematic.
 
 ## 6. Pair voltages
 
-The pair voltages of every device at 0.1 and 1.7 V input, at 1.62 and 1.98 V supply, off, in phase 1, in phase 2 and at the turn-on instant are tabulated in the ronmux_sw pair voltage table, which `make pairs` generates from the schematic at tt and 27 C. Its largest values per state are given in the following table.
+The pair voltages of every device at 0.1 and 1.7 V input, at 1.62 and 1.98 V supply, off, in phase 1, in phase 2 and at the turn-on instant are tabulated in the document Pair voltages of ronmux_sw, which `make pairs` generates from the schematic at tt and 27 C. Its largest values per state are given in the following table.
 
 | state | largest pair voltage | device and pair | supply, input |
 |---|---|---|---|
 | off | 1.98 V | XRESET gate-source | 1.98 V, 0.1 V |
 | phase 1 | 1.98 V | XUP gate-drain | 1.98 V, 0.1 V |
-| phase 2 | 1.94 V | XBOOST gate-source | 1.98 V, 1.7 V |
+| phase 2 | 1.96 V | XBOOST gate-source | 1.98 V, 1.7 V |
 | turn-on | 2.10 V | XUP gate-drain | 1.98 V, 0.1 V |
 
 ## 7. Measured figures
@@ -130,7 +130,7 @@ The hvt device gives the lowest off conductance for its on-resistance, so it was
 The in to out coupling of 1.57 fF misses the 1 fF target. It lies within the 2 fF per switch that the isolation budget of the architecture, section 8, allows, and with the off conductance of 0.040 uS the isolation of one open leaf into 1.12 pF at 10 MHz works out by hand to -56.5 dB at fs_1v62_125, against -55 dB. The coupling grows with the total width of the transmission gate, and the long segments have taken most of what layout alone can give. The series-shunt switch of the architecture, section 8, is the next step. The row stands in the pending list with its best figure.
 
 The following items are not measured on the leaf.
-- The sw_stress bench covers 80 ns. A 5 us track at 1.7 V lets the boosted gate creep up by 0.13 to 0.26 V through the subthreshold current of XBOTTOM, and the pair voltages over such a track are not judged by a bench yet. The block stress bench of issue 4 is to cover it.
+- The sw_stress bench covers 80 ns. In the schematic at Wn = 4 um and Wp = 10 um, a 5 us track at 1.7 V let the boosted gate creep up by 0.13 to 0.26 V through the subthreshold current of XBOTTOM (sw_track at tt, ss_1v62_m40, ss_1v62_125 and ff_1v98_m40), and the pair voltages over such a track are not judged by a bench yet. The block stress bench of issue 4 is to cover it.
 - The behaviour when the phases start high at power-up (fix R4) needs the decoder slice and is part of the block benches.
 - Mismatch was not simulated.
 - The rows run on an extraction that counts the MIM field twice, as section 7 says, until the discount of the architecture, section 3.5, is built.
