@@ -15,6 +15,7 @@ namespace eval ::stress {
 
 source [file join $::stress::root ronmux held.tcl]
 source [file join $::stress::root ronmux netlist.tcl]
+source [file join $::stress::root ronmux ngspice.tcl]
 
 # ---------------------------------------------------------------------------
 # Netlist
@@ -147,13 +148,7 @@ proc ::stress::write_deck {dir header netlist cell circuit} {
         }
     }
 
-    # The init file sets the sky130 compatibility mode and one thread, and is
-    # read from the run folder.
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set ng_nomodcheck"
-    puts $channel "set num_threads=1"
-    close $channel
+    ::ngspice::init $dir
 
     set channel [open [file join $dir stress.sp] w]
     puts $channel "* stress of $cell, written by benches/stress.tcl"
@@ -183,24 +178,8 @@ proc ::stress::simulate {dir} {
     variable stop
 
     set data [file join $dir stress.data]
-    set log  [file join $dir stress.log]
     file delete -force $data
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b stress.sp >& stress.log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed in $dir: $message"
-    }
-
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
-    foreach line $lines {
-        if {[regexp -nocase {\merror\M|timestep too small|singular matrix|aborted} $line]} {
-            error "ngspice reported a failure in $log: [string trim $line]"
-        }
-    }
+    ::ngspice::run $dir stress.sp stress.log
     if {![file isfile $data]} {
         error "ngspice wrote no $data"
     }

@@ -16,6 +16,7 @@ namespace eval ::sw_op {
 }
 
 source [file join $::sw_op::root ronmux netlist.tcl]
+source [file join $::sw_op::root ronmux ngspice.tcl]
 
 # ---------------------------------------------------------------------------
 # Netlist
@@ -198,13 +199,7 @@ proc ::sw_op::write_deck {dir header netlist subcircuit stimulus} {
         lappend connections [dict get $nodes $port]
     }
 
-    # The init file sets the sky130 compatibility mode and one thread, and is
-    # read from the run folder.
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set ng_nomodcheck"
-    puts $channel "set num_threads=1"
-    close $channel
+    ::ngspice::init $dir
 
     set channel [open [file join $dir $gated.spice] w]
     puts -nonewline $channel [dict get $subcircuit text]
@@ -311,25 +306,7 @@ end
 
 # Run the deck in its folder and return the lines of its log.
 proc ::sw_op::simulate {dir} {
-    set log  [file join $dir sw_op.log]
-    file delete -force $log
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b sw_op.sp >& sw_op.log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed in $dir: $message"
-    }
-
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
-    foreach line $lines {
-        if {[regexp -nocase {\merror\M|timestep too small|singular matrix|aborted|no convergence} $line]} {
-            error "ngspice reported a failure in $log: [string trim $line]"
-        }
-    }
-    return $lines
+    return [::ngspice::run $dir sw_op.sp sw_op.log]
 }
 
 # A finite number, since Tcl takes nan and inf for doubles.
