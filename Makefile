@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile : ronmux8 views, tests and sign-off
+# Makefile : ronmux8 sizing, views, tests and sign-off
 # ---------------------------------------------------------------------------
 
 ROOT    := $(CURDIR)
@@ -9,11 +9,33 @@ CELLS   := ronmux_sw
 
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: all layout test tcltest signoff pairs pmos clean
+SPEC   := specs/ronmux8.spec
+SIZES  := build/sizing/$(basename $(notdir $(SPEC))).sizes
+ENGINE := bin/ronmux $(wildcard ronmux/*.tcl)
 
-all: layout
+.PHONY: all layout sizing test tcltest signoff pairs pmos clean
+
+# A sizing run that stops half-way leaves no sizes behind.
+.DELETE_ON_ERROR:
+
+all: sizing
 
 layout: $(GDS)
+
+# ---------------------------------------------------------------------------
+# Sizing engine
+# ---------------------------------------------------------------------------
+
+# The engine reads the gate drive of the drawn switch from its extraction.
+build/extracted/ronmux_sw.spice: build/gds/ronmux_sw.gds cells/ronmux_sw.spice
+	signoff extract signoff/ronmux8.toml ronmux_sw
+
+$(SIZES): $(SPEC) build/extracted/ronmux_sw.spice $(ENGINE)
+	bin/ronmux size $(SPEC)
+
+# The build stops here if the drawn schematic is not at the engine's sizes.
+sizing: $(SIZES)
+	bin/ronmux check $(SIZES)
 
 build/gds/%.gds: layout/cells/%.tcl layout/draw.tcl layout/build.tcl
 	@mkdir -p build/mag build/gds
@@ -21,13 +43,14 @@ build/gds/%.gds: layout/cells/%.tcl layout/draw.tcl layout/build.tcl
 		|| { cat $*.log; exit 1; }
 	@test -s $@ || { echo "no $@ written; see build/mag/$*.log"; exit 1; }
 
-tcltest:
+# The engine's own cases read the sizing run's results.
+tcltest: sizing
 	tclsh tests/all.tcl
 
 signoff: layout
 	signoff run signoff/ronmux8.toml
 
-test: tcltest signoff
+test: sizing tcltest signoff
 
 # pair voltages of the switch schematic, for its design note
 pairs:

@@ -10,8 +10,9 @@ ronmux8, with its fix and the test or run that covers it. Every finding of
 the first review has a fix, so none needs a reason for going without one.
 Corners are named by process, supply and temperature, as in ss_1v62_m40.
 
-Only the channel switch leaf ronmux_sw is built so far. The tests and runs
-named below are listed with their state in the following table.
+Only the channel switch leaf ronmux_sw and the sizing engine are built so
+far. The tests and runs named below are listed with their state in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +53,13 @@ named below are listed with their state in the following table.
      - ron, bbm, stress, settle, isolation, pedestal, capacitance, moscap,
        droop and the power-up case
      - not built
+   * - Sizing engine
+     - Gate curves, conductance tables, finger counts, direct sweep and
+       capacitor formulas, with their tcltest cases
+     - exists
    * - Own checks
-     - Sizing engine, extraction discount, MOS capacitor check, layout
-       check and their tcltest cases
+     - Extraction discount, MOS capacitor check, layout check and their
+       tcltest cases
      - not built
 
 2. First review of the plan
@@ -144,7 +149,10 @@ given in the following table.
        architecture, sections 3.2 and 3.3).
      - The two 15 % comparisons of the sizing engine and its hand
        charge-sharing point.
-     - No. The sizing engine is not built.
+     - In part. The engine reads the gate curve of every corner from a
+       transient of the extracted leaf, its hand point lies within its
+       band and its prediction agrees with a direct sweep within 1.95 %.
+       The comparison with the extracted block waits for the block.
    * - R7
      - The MOS capacitor check would judge dummies.
      - An NMOS end dummy gated at vss with both terminals on in0 has a Vgs
@@ -303,3 +311,32 @@ following table.
        supported, the port table and the datasheet say so. The rule stands
        in the pending row of moscap_bias.
      - none, the decoupling is not built
+
+4. Findings while building the sizing engine
+============================================
+
+Two statements of the plan did not hold when the sizing engine was run
+against the kit. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Statement of the plan
+     - What was found
+     - Fix
+   * - The kit's model gives 998 fF for four 11.02 um MIM units, since it
+       computes 2.0 fF/um2 * (w + 0.15)(l + 0.15).
+     - The cap_mim_m3_1 model computes the area and perimeter law of the
+       reference chapter on each side shrunk by 25 nm, at the five process
+       corners. Four 11.02 um units give 1000.5 fF, and an ac run at tt
+       gave 250.136 fF for one.
+     - The engine gives both values. The tcltest case of the plan's figure
+       fails and is a listed miss.
+   * - Conductance is proportional to width.
+     - It is for fingers of one width. A single device of the summed width
+       is binned at that width, and the 4 um nfet_01v8 and 12 um
+       pfet_01v8_hvt conduct 13 to 21 % more than their two drawn fingers
+       at ff_1v62_m40, past the 15 % agreement.
+     - The schematic gives every device of two fingers its nf, which LVS
+       accepts, and the direct sweep writes the sized gate the same way.

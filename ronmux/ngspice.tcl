@@ -19,8 +19,6 @@ proc ::ngspice::init {dir} {
 # Run deck in dir, writing log there. The result is the log's lines; any
 # failure that ngspice reports in them is an error.
 proc ::ngspice::run {dir deck log} {
-    variable failures
-
     file delete -force [file join $dir $log]
     set here [pwd]
     cd $dir
@@ -30,7 +28,16 @@ proc ::ngspice::run {dir deck log} {
         error "ngspice failed in $dir: $message"
     }
 
-    set path [file join $dir $log]
+    return [read_log [file join $dir $log]]
+}
+
+# Lines of a run's log; a failure that ngspice reports in them is an error.
+proc ::ngspice::read_log {path} {
+    variable failures
+
+    if {![file isfile $path]} {
+        error "ngspice wrote no log $path"
+    }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel

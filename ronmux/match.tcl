@@ -1,0 +1,99 @@
+# ---------------------------------------------------------------------------
+# match.tcl : switch schematic held against the engine's sizes
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
+
+namespace eval ::match {
+    variable cell    ronmux_sw
+    variable devices {
+        XMN  sky130_fd_pr__nfet_01v8      wn_um
+        XMP  sky130_fd_pr__pfet_01v8_hvt  wp_um
+    }
+    variable slack   1e-6
+}
+
+# Model, w and l of each named device of the cell, as a dict by name.
+proc ::match::read_devices {path} {
+    variable cell
+    set found  [dict create]
+    set inside 0
+    foreach card [::netlist::cards $path] {
+        lassign $card number line
+        regsub -all {\s*=\s*} $line = line
+        set tokens  [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $tokens 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [string equal -nocase [lindex $tokens 1] $cell]
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        set name [string toupper [lindex $tokens 0]]
+        set model {}
+        set values [dict create]
+        foreach token [lrange $tokens 1 end] {
+            if {[regexp {^([a-z]+)=(.*)$} [string tolower $token] -> key value]} {
+                dict set values $key $value
+            } elseif {[string match -nocase sky130_fd_pr__* $token]} {
+                set model [string tolower $token]
+            }
+        }
+        foreach key {nf m} {
+            if {![dict exists $values $key]} {
+                dict set values $key 1
+            }
+        }
+        dict set found $name [dict create model $model w [value_of $values w] \
+            l [value_of $values l] nf [value_of $values nf] m [value_of $values m] number $number]
+    }
+    return $found
+}
+
+proc ::match::value_of {values key} {
+    if {[dict exists $values $key]} {
+        return [dict get $values $key]
+    }
+    return ""
+}
+
+# Differences between the schematic and the sizes, one line each; the
+# list is empty when they agree.
+proc ::match::differences {schematic sizes} {
+    variable devices
+    variable slack
+    set found [read_devices $schematic]
+    set lines {}
+    foreach key {wn_um wp_um length_um n_fingers p_fingers} {
+        if {![dict exists $sizes $key]} {
+            error "the sizes hold no $key"
+        }
+    }
+    foreach {name model key} $devices {
+        if {![dict exists $found $name]} {
+            lappend lines "$schematic has no device $name"
+            continue
+        }
+        set device [dict get $found $name]
+        set where  "$schematic:[dict get $device number]"
+        if {[dict get $device model] ne $model} {
+            lappend lines "$where: $name is [dict get $device model], the sizes are for $model"
+        }
+        set fingers [dict get $sizes [dict get {wn_um n_fingers wp_um p_fingers} $key]]
+        foreach {parameter wanted} [list w [dict get $sizes $key] l [dict get $sizes length_um] nf $fingers m 1] {
+            set value [dict get $device $parameter]
+            if {![string is double -strict $value]} {
+                lappend lines "$where: $name has no number for $parameter"
+            } elseif {abs($value - $wanted) > $slack} {
+                lappend lines "$where: $name has $parameter=$value, the sizes give $wanted"
+            }
+        }
+    }
+    return $lines
+}

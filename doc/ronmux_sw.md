@@ -31,7 +31,7 @@ The channel needs an off phase before its first turn-on, because C_B is charged 
 
 ## 4. Devices
 
-The devices are listed in the following table. Every device on a boosted node has two fingers, and every row ends in a dummy finger, which the table lists under the row it closes.
+The devices are listed in the following table. Every device on a boosted node has two fingers, and every row ends in a dummy finger, which the table lists under the row it closes. The schematic gives each device of two fingers its nf, so that the models bin the finger width as drawn. Written as one device of the summed width, the transmission gate conducts 13 to 21 % more than its two fingers at ff_1v62_m40 (the sizing engine's note, section 4.4).
 
 | instance | model | W (um) | L (um) | fingers | function |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The devices are listed in the following table. Every device on a boosted node ha
 | XPD | nfet_01v8 | 0.5 | 0.15 | 1 | gate pull-down |
 | XDUMMY1 to 10 | as their rows | | 0.15 | 1 each | end dummies, source and drain on one net |
 
-The first sizes of issue 2 were Wn = 3 um and Wp = 8 um with a pfet_01v8 and C_B of about 80 fF. Section 8 gives the measurements that moved the design to the sizes above.
+The first sizes of issue 2 were Wn = 3 um and Wp = 8 um with a pfet_01v8 and C_B of about 80 fF. Section 8 gives the measurements that moved the design to the sizes above. The sizing engine picks two fingers of each transmission gate device at these finger widths as the least that meets its 700 ohm target, and `make` stops if the schematic leaves those sizes.
 
 ## 5. Layout
 
@@ -66,7 +66,7 @@ The pair voltages of every device at 0.1 and 1.7 V input, at 1.62 and 1.98 V sup
 |---|---|---|---|
 | off | 1.98 V | XRESET gate-source | 1.98 V, 0.1 V |
 | phase 1 | 1.98 V | XUP gate-drain | 1.98 V, 0.1 V |
-| phase 2 | 1.96 V | XBOOST gate-source | 1.98 V, 1.7 V |
+| phase 2 | 1.97 V | XBOOST gate-source | 1.98 V, 1.7 V |
 | turn-on | 2.10 V | XUP gate-drain | 1.98 V, 0.1 V |
 
 ## 7. Measured figures

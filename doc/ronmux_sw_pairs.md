@@ -7,7 +7,7 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | device | model | supply (V) | input (V) | state | vgs (V) | vgd (V) | vds (V) |
 |---|---|---|---|---|---|---|---|
 | XMN | nfet_01v8 | 1.62 | 0.10 | off | -1.70 | -0.10 | -1.60 |
-| XMN | nfet_01v8 | 1.62 | 0.10 | phase 1 | 1.36 | 1.40 | -0.04 |
+| XMN | nfet_01v8 | 1.62 | 0.10 | phase 1 | 1.35 | 1.40 | -0.05 |
 | XMN | nfet_01v8 | 1.62 | 0.10 | phase 2 | 1.50 | 1.50 | 0.00 |
 | XMN | nfet_01v8 | 1.62 | 0.10 | turn-on | -1.70 | 1.50 | -1.60 |
 | XMN | nfet_01v8 | 1.62 | 1.70 | off | -0.10 | -1.70 | 1.60 |
@@ -23,7 +23,7 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XMN | nfet_01v8 | 1.98 | 1.70 | phase 2 | 1.58 | 1.58 | -0.00 |
 | XMN | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.53 | -1.72 | 1.60 |
 | XMP | pfet_01v8_hvt | 1.62 | 0.10 | off | -0.08 | 1.52 | -1.60 |
-| XMP | pfet_01v8_hvt | 1.62 | 0.10 | phase 1 | -0.14 | -0.10 | -0.04 |
+| XMP | pfet_01v8_hvt | 1.62 | 0.10 | phase 1 | -0.15 | -0.10 | -0.05 |
 | XMP | pfet_01v8_hvt | 1.62 | 0.10 | phase 2 | -0.10 | -0.10 | 0.00 |
 | XMP | pfet_01v8_hvt | 1.62 | 0.10 | turn-on | -1.67 | 1.52 | -1.60 |
 | XMP | pfet_01v8_hvt | 1.62 | 1.70 | off | 1.52 | -0.08 | 1.60 |
@@ -49,11 +49,11 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XRESET | nfet_01v8 | 1.98 | 0.10 | off | 1.98 | 1.98 | 0.00 |
 | XRESET | nfet_01v8 | 1.98 | 0.10 | phase 1 | 1.98 | 1.98 | -0.00 |
 | XRESET | nfet_01v8 | 1.98 | 0.10 | phase 2 | 0.00 | -0.10 | 0.10 |
-| XRESET | nfet_01v8 | 1.98 | 0.10 | turn-on | 1.98 | 2.10 | -0.12 |
+| XRESET | nfet_01v8 | 1.98 | 0.10 | turn-on | 1.98 | 2.09 | -0.11 |
 | XRESET | nfet_01v8 | 1.98 | 1.70 | off | 1.98 | 1.98 | 0.00 |
 | XRESET | nfet_01v8 | 1.98 | 1.70 | phase 1 | 1.98 | 1.98 | 0.00 |
 | XRESET | nfet_01v8 | 1.98 | 1.70 | phase 2 | 0.00 | -1.46 | 1.46 |
-| XRESET | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.98 | 2.10 | 1.39 |
+| XRESET | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.98 | 2.09 | 1.39 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 0.10 | off | -0.00 | -0.10 | 0.10 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 0.10 | phase 1 | 0.00 | -0.10 | 0.10 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 0.10 | phase 2 | 1.52 | 1.52 | 0.00 |
@@ -61,19 +61,19 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 1.70 | off | -0.00 | -1.70 | 1.70 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 1.70 | phase 1 | -0.00 | -1.70 | 1.70 |
 | XBOTTOM | nfet_01v8_lvt | 1.62 | 1.70 | phase 2 | 0.48 | -0.08 | 0.56 |
-| XBOTTOM | nfet_01v8_lvt | 1.62 | 1.70 | turn-on | 0.94 | -1.70 | 1.79 |
+| XBOTTOM | nfet_01v8_lvt | 1.62 | 1.70 | turn-on | 0.93 | -1.70 | 1.79 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 0.10 | off | -0.00 | -0.10 | 0.10 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 0.10 | phase 1 | 0.00 | -0.10 | 0.10 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 0.10 | phase 2 | 1.88 | 1.88 | 0.00 |
-| XBOTTOM | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 1.88 | 1.88 | 0.22 |
+| XBOTTOM | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 1.88 | 1.88 | 0.21 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | off | -0.00 | -1.70 | 1.70 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | phase 1 | -0.00 | -1.70 | 1.70 |
 | XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | phase 2 | 0.52 | 0.28 | 0.24 |
-| XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 1.04 | -1.70 | 1.82 |
+| XBOTTOM | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 1.04 | -1.70 | 1.81 |
 | XPRE | pfet_01v8 | 1.62 | 0.10 | off | -1.62 | -1.62 | 0.00 |
 | XPRE | pfet_01v8 | 1.62 | 0.10 | phase 1 | -0.00 | -0.12 | 0.12 |
 | XPRE | pfet_01v8 | 1.62 | 0.10 | phase 2 | -0.00 | -0.02 | 0.02 |
-| XPRE | pfet_01v8 | 1.62 | 0.10 | turn-on | -1.70 | -1.63 | 0.16 |
+| XPRE | pfet_01v8 | 1.62 | 0.10 | turn-on | -1.70 | -1.64 | 0.15 |
 | XPRE | pfet_01v8 | 1.62 | 1.70 | off | -1.62 | -1.62 | 0.00 |
 | XPRE | pfet_01v8 | 1.62 | 1.70 | phase 1 | 0.00 | -0.08 | 0.08 |
 | XPRE | pfet_01v8 | 1.62 | 1.70 | phase 2 | -0.00 | 1.02 | -1.02 |
@@ -100,8 +100,8 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XBOOST | pfet_01v8 | 1.98 | 0.10 | turn-on | -1.89 | 2.09 | -2.06 |
 | XBOOST | pfet_01v8 | 1.98 | 1.70 | off | 0.00 | 1.98 | -1.98 |
 | XBOOST | pfet_01v8 | 1.98 | 1.70 | phase 1 | -1.87 | -1.87 | 0.00 |
-| XBOOST | pfet_01v8 | 1.98 | 1.70 | phase 2 | -1.96 | -1.96 | -0.00 |
-| XBOOST | pfet_01v8 | 1.98 | 1.70 | turn-on | -1.99 | 2.09 | -2.06 |
+| XBOOST | pfet_01v8 | 1.98 | 1.70 | phase 2 | -1.97 | -1.97 | -0.00 |
+| XBOOST | pfet_01v8 | 1.98 | 1.70 | turn-on | -2.00 | 2.09 | -2.06 |
 | XUP | pfet_01v8 | 1.62 | 0.10 | off | -1.62 | -1.62 | -0.00 |
 | XUP | pfet_01v8 | 1.62 | 0.10 | phase 1 | 0.00 | 1.62 | -1.62 |
 | XUP | pfet_01v8 | 1.62 | 0.10 | phase 2 | 0.00 | 1.52 | -1.52 |
@@ -117,7 +117,7 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XUP | pfet_01v8 | 1.98 | 1.70 | off | -1.98 | -1.98 | -0.00 |
 | XUP | pfet_01v8 | 1.98 | 1.70 | phase 1 | 0.00 | 1.98 | -1.98 |
 | XUP | pfet_01v8 | 1.98 | 1.70 | phase 2 | 0.00 | 0.66 | -0.66 |
-| XUP | pfet_01v8 | 1.98 | 1.70 | turn-on | -1.98 | 2.10 | -2.10 |
+| XUP | pfet_01v8 | 1.98 | 1.70 | turn-on | -1.98 | 2.09 | -2.09 |
 | XDN | nfet_01v8 | 1.62 | 0.10 | off | -0.00 | -1.62 | 1.62 |
 | XDN | nfet_01v8 | 1.62 | 0.10 | phase 1 | 1.62 | 1.62 | -0.00 |
 | XDN | nfet_01v8 | 1.62 | 0.10 | phase 2 | 1.52 | 1.52 | -0.00 |
@@ -129,43 +129,43 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XDN | nfet_01v8 | 1.98 | 0.10 | off | -0.00 | -1.98 | 1.98 |
 | XDN | nfet_01v8 | 1.98 | 0.10 | phase 1 | 1.98 | 1.98 | -0.00 |
 | XDN | nfet_01v8 | 1.98 | 0.10 | phase 2 | 1.88 | 1.88 | -0.00 |
-| XDN | nfet_01v8 | 1.98 | 0.10 | turn-on | 2.10 | 2.10 | 2.07 |
+| XDN | nfet_01v8 | 1.98 | 0.10 | turn-on | 2.09 | 2.10 | 2.07 |
 | XDN | nfet_01v8 | 1.98 | 1.70 | off | -0.00 | -1.98 | 1.98 |
 | XDN | nfet_01v8 | 1.98 | 1.70 | phase 1 | 1.98 | 1.98 | 0.00 |
 | XDN | nfet_01v8 | 1.98 | 1.70 | phase 2 | 0.52 | 0.66 | -0.14 |
-| XDN | nfet_01v8 | 1.98 | 1.70 | turn-on | 2.10 | 2.10 | 2.07 |
+| XDN | nfet_01v8 | 1.98 | 1.70 | turn-on | 2.09 | 2.09 | 2.07 |
 | XCAS | nfet_01v8_lvt | 1.62 | 0.10 | off | 1.62 | 1.62 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 1 | 0.56 | 0.12 | 0.44 |
-| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 2 | 0.47 | 0.02 | 0.45 |
-| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | turn-on | 1.64 | 1.63 | 0.57 |
+| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 1 | 0.54 | 0.12 | 0.42 |
+| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | phase 2 | 0.46 | 0.02 | 0.44 |
+| XCAS | nfet_01v8_lvt | 1.62 | 0.10 | turn-on | 1.64 | 1.64 | 0.56 |
 | XCAS | nfet_01v8_lvt | 1.62 | 1.70 | off | 1.62 | 1.62 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 1 | 0.56 | 0.08 | 0.47 |
-| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 2 | 0.47 | -1.02 | 1.49 |
-| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | turn-on | 1.64 | 1.63 | 1.48 |
+| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 1 | 0.54 | 0.08 | 0.46 |
+| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | phase 2 | 0.45 | -1.02 | 1.47 |
+| XCAS | nfet_01v8_lvt | 1.62 | 1.70 | turn-on | 1.64 | 1.63 | 1.46 |
 | XCAS | nfet_01v8_lvt | 1.98 | 0.10 | off | 1.98 | 1.98 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 1 | 0.59 | 0.15 | 0.44 |
-| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 2 | 0.51 | 0.05 | 0.45 |
-| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 2.01 | 2.00 | 0.60 |
+| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 1 | 0.57 | 0.15 | 0.43 |
+| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | phase 2 | 0.49 | 0.05 | 0.44 |
+| XCAS | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 2.01 | 2.00 | 0.58 |
 | XCAS | nfet_01v8_lvt | 1.98 | 1.70 | off | 1.98 | 1.98 | 0.00 |
-| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 1 | 0.59 | 0.11 | 0.48 |
-| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 2 | 0.50 | -1.30 | 1.80 |
-| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 2.01 | 2.00 | 1.78 |
+| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 1 | 0.57 | 0.11 | 0.46 |
+| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | phase 2 | 0.48 | -1.30 | 1.78 |
+| XCAS | nfet_01v8_lvt | 1.98 | 1.70 | turn-on | 2.01 | 2.00 | 1.77 |
 | XPD | nfet_01v8 | 1.62 | 0.10 | off | 1.62 | 1.62 | 0.00 |
-| XPD | nfet_01v8 | 1.62 | 0.10 | phase 1 | 0.00 | -1.06 | 1.06 |
-| XPD | nfet_01v8 | 1.62 | 0.10 | phase 2 | 0.00 | -1.15 | 1.15 |
-| XPD | nfet_01v8 | 1.62 | 0.10 | turn-on | 1.62 | 1.62 | 1.10 |
+| XPD | nfet_01v8 | 1.62 | 0.10 | phase 1 | 0.00 | -1.08 | 1.08 |
+| XPD | nfet_01v8 | 1.62 | 0.10 | phase 2 | 0.00 | -1.16 | 1.16 |
+| XPD | nfet_01v8 | 1.62 | 0.10 | turn-on | 1.62 | 1.62 | 1.12 |
 | XPD | nfet_01v8 | 1.62 | 1.70 | off | 1.62 | 1.62 | 0.00 |
-| XPD | nfet_01v8 | 1.62 | 1.70 | phase 1 | 0.00 | -1.06 | 1.06 |
-| XPD | nfet_01v8 | 1.62 | 1.70 | phase 2 | 0.00 | -1.15 | 1.15 |
-| XPD | nfet_01v8 | 1.62 | 1.70 | turn-on | 1.62 | 1.62 | 1.10 |
+| XPD | nfet_01v8 | 1.62 | 1.70 | phase 1 | 0.00 | -1.08 | 1.08 |
+| XPD | nfet_01v8 | 1.62 | 1.70 | phase 2 | 0.00 | -1.17 | 1.17 |
+| XPD | nfet_01v8 | 1.62 | 1.70 | turn-on | 1.62 | 1.62 | 1.12 |
 | XPD | nfet_01v8 | 1.98 | 0.10 | off | 1.98 | 1.98 | 0.00 |
-| XPD | nfet_01v8 | 1.98 | 0.10 | phase 1 | 0.00 | -1.39 | 1.39 |
-| XPD | nfet_01v8 | 1.98 | 0.10 | phase 2 | 0.00 | -1.47 | 1.47 |
-| XPD | nfet_01v8 | 1.98 | 0.10 | turn-on | 1.98 | 1.98 | 1.42 |
+| XPD | nfet_01v8 | 1.98 | 0.10 | phase 1 | 0.00 | -1.41 | 1.41 |
+| XPD | nfet_01v8 | 1.98 | 0.10 | phase 2 | 0.00 | -1.49 | 1.49 |
+| XPD | nfet_01v8 | 1.98 | 0.10 | turn-on | 1.98 | 1.98 | 1.44 |
 | XPD | nfet_01v8 | 1.98 | 1.70 | off | 1.98 | 1.98 | 0.00 |
-| XPD | nfet_01v8 | 1.98 | 1.70 | phase 1 | 0.00 | -1.39 | 1.39 |
-| XPD | nfet_01v8 | 1.98 | 1.70 | phase 2 | 0.00 | -1.48 | 1.48 |
-| XPD | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.98 | 1.98 | 1.43 |
+| XPD | nfet_01v8 | 1.98 | 1.70 | phase 1 | 0.00 | -1.41 | 1.41 |
+| XPD | nfet_01v8 | 1.98 | 1.70 | phase 2 | 0.00 | -1.50 | 1.50 |
+| XPD | nfet_01v8 | 1.98 | 1.70 | turn-on | 1.98 | 1.98 | 1.45 |
 | XDUMMY1 | nfet_01v8 | 1.62 | 0.10 | off | -0.10 | -0.10 | 0.00 |
 | XDUMMY1 | nfet_01v8 | 1.62 | 0.10 | phase 1 | -0.10 | -0.10 | 0.00 |
 | XDUMMY1 | nfet_01v8 | 1.62 | 0.10 | phase 2 | -0.10 | -0.10 | 0.00 |
@@ -209,7 +209,7 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XDUMMY3 | nfet_01v8_lvt | 1.98 | 0.10 | off | -0.00 | -0.00 | 0.00 |
 | XDUMMY3 | nfet_01v8_lvt | 1.98 | 0.10 | phase 1 | 0.00 | 0.00 | 0.00 |
 | XDUMMY3 | nfet_01v8_lvt | 1.98 | 0.10 | phase 2 | -0.10 | -0.10 | 0.00 |
-| XDUMMY3 | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 0.12 | 0.12 | 0.00 |
+| XDUMMY3 | nfet_01v8_lvt | 1.98 | 0.10 | turn-on | 0.11 | 0.11 | 0.00 |
 | XDUMMY3 | nfet_01v8_lvt | 1.98 | 1.70 | off | -0.00 | -0.00 | 0.00 |
 | XDUMMY3 | nfet_01v8_lvt | 1.98 | 1.70 | phase 1 | -0.00 | -0.00 | 0.00 |
 | XDUMMY3 | nfet_01v8_lvt | 1.98 | 1.70 | phase 2 | -1.46 | -1.46 | 0.00 |
@@ -217,11 +217,11 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XDUMMY4 | nfet_01v8 | 1.62 | 0.10 | off | -1.62 | -1.62 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.62 | 0.10 | phase 1 | 0.00 | 0.00 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.62 | 0.10 | phase 2 | -0.10 | -0.10 | 0.00 |
-| XDUMMY4 | nfet_01v8 | 1.62 | 0.10 | turn-on | -1.76 | -1.76 | 0.00 |
+| XDUMMY4 | nfet_01v8 | 1.62 | 0.10 | turn-on | -1.75 | -1.75 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.62 | 1.70 | off | -1.62 | -1.62 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.62 | 1.70 | phase 1 | -0.00 | -0.00 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.62 | 1.70 | phase 2 | -1.00 | -1.00 | 0.00 |
-| XDUMMY4 | nfet_01v8 | 1.62 | 1.70 | turn-on | -1.76 | -1.76 | 0.00 |
+| XDUMMY4 | nfet_01v8 | 1.62 | 1.70 | turn-on | -1.75 | -1.75 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.98 | 0.10 | off | -1.98 | -1.98 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.98 | 0.10 | phase 1 | 0.00 | 0.00 | 0.00 |
 | XDUMMY4 | nfet_01v8 | 1.98 | 0.10 | phase 2 | -0.10 | -0.10 | 0.00 |
@@ -277,7 +277,7 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XDUMMY7 | pfet_01v8 | 1.98 | 1.70 | off | 0.00 | 0.00 | 0.00 |
 | XDUMMY7 | pfet_01v8 | 1.98 | 1.70 | phase 1 | 1.98 | 1.98 | 0.00 |
 | XDUMMY7 | pfet_01v8 | 1.98 | 1.70 | phase 2 | 0.66 | 0.66 | 0.00 |
-| XDUMMY7 | pfet_01v8 | 1.98 | 1.70 | turn-on | 2.10 | 2.10 | 0.00 |
+| XDUMMY7 | pfet_01v8 | 1.98 | 1.70 | turn-on | 2.09 | 2.09 | 0.00 |
 | XDUMMY8 | pfet_01v8 | 1.62 | 0.10 | off | 1.62 | 1.62 | 0.00 |
 | XDUMMY8 | pfet_01v8 | 1.62 | 0.10 | phase 1 | 0.00 | 0.00 | 0.00 |
 | XDUMMY8 | pfet_01v8 | 1.62 | 0.10 | phase 2 | 0.00 | 0.00 | 0.00 |
@@ -311,20 +311,20 @@ The following table gives the gate-source, gate-drain and drain-source voltages 
 | XDUMMY9 | pfet_01v8 | 1.98 | 1.70 | phase 2 | 0.00 | 0.00 | 0.00 |
 | XDUMMY9 | pfet_01v8 | 1.98 | 1.70 | turn-on | 2.06 | 2.06 | 0.00 |
 | XDUMMY10 | nfet_01v8 | 1.62 | 0.10 | off | -0.00 | -0.00 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.62 | 0.10 | phase 1 | -1.06 | -1.06 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.62 | 0.10 | phase 2 | -1.15 | -1.15 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.62 | 0.10 | turn-on | -1.10 | -1.10 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.62 | 0.10 | phase 1 | -1.08 | -1.08 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.62 | 0.10 | phase 2 | -1.16 | -1.16 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.62 | 0.10 | turn-on | -1.12 | -1.12 | 0.00 |
 | XDUMMY10 | nfet_01v8 | 1.62 | 1.70 | off | -0.00 | -0.00 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.62 | 1.70 | phase 1 | -1.06 | -1.06 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.62 | 1.70 | phase 2 | -1.15 | -1.15 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.62 | 1.70 | turn-on | -1.10 | -1.10 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.62 | 1.70 | phase 1 | -1.08 | -1.08 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.62 | 1.70 | phase 2 | -1.17 | -1.17 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.62 | 1.70 | turn-on | -1.12 | -1.12 | 0.00 |
 | XDUMMY10 | nfet_01v8 | 1.98 | 0.10 | off | -0.00 | -0.00 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.98 | 0.10 | phase 1 | -1.39 | -1.39 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.98 | 0.10 | phase 2 | -1.47 | -1.47 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.98 | 0.10 | turn-on | -1.42 | -1.42 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.98 | 0.10 | phase 1 | -1.41 | -1.41 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.98 | 0.10 | phase 2 | -1.49 | -1.49 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.98 | 0.10 | turn-on | -1.44 | -1.44 | 0.00 |
 | XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | off | -0.00 | -0.00 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | phase 1 | -1.39 | -1.39 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | phase 2 | -1.48 | -1.48 | 0.00 |
-| XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | turn-on | -1.43 | -1.43 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | phase 1 | -1.41 | -1.41 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | phase 2 | -1.50 | -1.50 | 0.00 |
+| XDUMMY10 | nfet_01v8 | 1.98 | 1.70 | turn-on | -1.45 | -1.45 | 0.00 |
 
-Largest magnitude per state: off 1.98 V (XRESET vgs, 1.98 V supply, 0.10 V in); phase 1 1.98 V (XUP vgd, 1.98 V supply, 0.10 V in); phase 2 1.96 V (XBOOST vgs, 1.98 V supply, 1.70 V in); turn-on 2.10 V (XUP vgd, 1.98 V supply, 0.10 V in).
+Largest magnitude per state: off 1.98 V (XRESET vgs, 1.98 V supply, 0.10 V in); phase 1 1.98 V (XUP vgd, 1.98 V supply, 0.10 V in); phase 2 1.97 V (XBOOST vgs, 1.98 V supply, 1.70 V in); turn-on 2.10 V (XUP vgd, 1.98 V supply, 0.10 V in).
