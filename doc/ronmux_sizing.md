@@ -94,4 +94,4 @@ The predictions of the plan are not all met by the kit. Four 11.02 um units give
 
 ## 7. Runs
 
-The figures of section 5 come from the sizing run that `make` started in the CI run of the commit that added the engine.
+The figures of section 5 come from the sizing run that `make` started in the CI run of commit 67c6055, .ci/run in a fresh clone on two cores with an empty HOME, which ended with exit status 0. A run of `bin/ronmux size specs/ronmux8.spec` in the working copy before it, on the same two cores, gave the same figures in 222 s.
