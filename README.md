@@ -39,14 +39,14 @@ The tcltest suite is run by `tclsh tests/all.tcl`, which sources every tests/*.t
 
 ## 5. CI time
 
-CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 442 s on commit 67c6055 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME. The times of its steps are given in the following table. The sizing run was timed on its own, with the same two cores, and the rest of the split is that of the run of 0deae8f, whose steps have not changed.
+CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 442 s on commit 67c6055 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME. The times of its steps are given in the following table. The sizing run and the tcltest suite were timed on their own on the same two cores, and the signoff run is the remainder of the whole.
 
 | step | time on two cores |
 |---|---|
 | layout build and extraction of ronmux_sw | 2 s |
 | sizing engine, 63 ngspice runs at 21 corners | 222 s |
-| tcltest suite, 440 cases | 27 s |
-| signoff run, with the leaf rows at their corners and one fault | 190 s |
+| tcltest suite, 440 cases | 25 s |
+| signoff run, with the leaf rows at their corners and one fault | 193 s |
 | .ci/run in all | 442 s |
 
 Most of the sizing run is the 21 transients of the extracted switch, about 15 s each on one core. Most of the signoff run is the leaf's own rows. The sw_refresh bench simulates 50 us and takes about 60 s per run on one core, three times the 20 s that the architecture, section 8, gives each block bench, so it runs at the two slow corners only.
