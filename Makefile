@@ -5,22 +5,38 @@
 ROOT    := $(CURDIR)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := ronmux_sw
+CELLS   := ronmux_sw ronmux_guard ronmux_dec ronmux_seldrv
+BLOCKS  := 4 8 16
 
-GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+GDS       := $(patsubst %,build/gds/%.gds,$(CELLS))
+BLOCK_GDS := $(patsubst %,build/gds/ronmux%.gds,$(BLOCKS))
 
 SPEC   := specs/ronmux8.spec
 SIZES  := build/sizing/$(basename $(notdir $(SPEC))).sizes
 ENGINE := bin/ronmux $(wildcard ronmux/*.tcl)
 
-.PHONY: all layout sizing test tcltest signoff pairs pmos clean
+.PHONY: all layout blocks netlists sizing test tcltest signoff pairs pmos clean
 
 # A sizing run that stops half-way leaves no sizes behind.
 .DELETE_ON_ERROR:
 
-all: sizing
+all: sizing blocks
 
 layout: $(GDS)
+
+blocks: $(BLOCK_GDS)
+
+netlists: blocks
+
+# ---------------------------------------------------------------------------
+# Tiled blocks
+# ---------------------------------------------------------------------------
+
+# The tiler writes the block's GDS and its schematic netlist, cells/ronmuxN.spice.
+$(BLOCK_GDS): build/gds/ronmux%.gds: $(GDS) layout/tile.tcl layout/draw.tcl ronmux/blocknet.tcl
+	cd build/mag && CHANNELS=$* $(MAGIC) $(ROOT)/layout/tile.tcl </dev/null >ronmux$*.log 2>&1 \
+		|| { cat ronmux$*.log; exit 1; }
+	@test -s $@ || { echo "no $@ written; see build/mag/ronmux$*.log"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Sizing engine
@@ -44,10 +60,12 @@ build/gds/%.gds: layout/cells/%.tcl layout/draw.tcl layout/build.tcl
 	@test -s $@ || { echo "no $@ written; see build/mag/$*.log"; exit 1; }
 
 # The engine's own cases read the sizing run's results.
-tcltest: sizing
+tcltest: sizing blocks
 	tclsh tests/all.tcl
 
-signoff: layout
+# The 4:1 and 16:1 tilings are held to drc and lvs until their release.
+signoff: layout blocks
+	signoff run signoff/ronmux_tiles.toml --only drc,lvs
 	signoff run signoff/ronmux8.toml
 
 test: sizing tcltest signoff

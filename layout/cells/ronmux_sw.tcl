@@ -325,6 +325,14 @@ draw::via1 $riser_phase1_b $y_phase1_b
 draw::via1 $riser_vdd $t1
 draw::vwire metal1 $riser_vdd $t1 $height 0.23
 
+# phase1 and phase1_b lanes to the left edge, where the decoder slice meets them
+set lane_phase1   2.90
+set lane_phase1_b 3.60
+draw::hwire metal2 $lane_phase1 0 $riser_phase1 0.32
+draw::via1 $riser_phase1 $lane_phase1
+draw::hwire metal2 $lane_phase1_b 0 $riser_phase1_b 0.32
+draw::via1 $riser_phase1_b $lane_phase1_b
+
 # ---------------------------------------------------------------------------
 # PMOS row G: C_B top-plate precharge, in the boosted well
 # ---------------------------------------------------------------------------
@@ -474,8 +482,8 @@ set x_in [dict get $a d1]
 set port_places [list \
     in       metal1 [list $x_in 4.60] \
     out      metal1 [list $x_out 4.60] \
-    phase1   metal1 [list $riser_phase1 3.00] \
-    phase1_b metal1 [list $riser_phase1_b 3.00] \
+    phase1   metal2 [list 0.10 $lane_phase1] \
+    phase1_b metal2 [list 0.10 $lane_phase1_b] \
     phase2   metal2 [list 0.10 $t2] \
     phase2_b metal2 [list 0.10 $t3] \
     vdd      metal1 [list 0.30 [expr {$vdd_rail + $rail / 2.0}]] \
