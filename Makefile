@@ -15,7 +15,7 @@ SPEC   := specs/ronmux8.spec
 SIZES  := build/sizing/$(basename $(notdir $(SPEC))).sizes
 ENGINE := bin/ronmux $(wildcard ronmux/*.tcl)
 
-.PHONY: all layout blocks netlists sizing test tcltest signoff pairs pmos clean
+.PHONY: all layout blocks netlists sizing test tcltest signoff pairs pmos slice clean
 
 # A sizing run that stops half-way leaves no sizes behind.
 .DELETE_ON_ERROR:
@@ -88,6 +88,27 @@ pmos:
 		cp benches/sw_pmos.sp build/pmos/; \
 		echo "== $$process $$temperature C"; \
 		(cd build/pmos && ngspice -b sw_pmos.sp 2>&1) | grep '^[a-z_0-9]* = ' || exit 1; \
+	done
+
+# decoder slice timing on the schematic, for its design note
+SLICE_CORNERS := tt:27:1.80 ff:-40:1.98 ss:-40:1.62
+
+slice:
+	@mkdir -p build/slice
+	@for corner in $(SLICE_CORNERS); do \
+		process=$${corner%%:*}; rest=$${corner#*:}; temperature=$${rest%%:*}; vdd=$${rest#*:}; \
+		printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n.param vdd=%s\n' \
+			"$(PDK_ROOT)" $$process $$temperature $$vdd > build/slice/corner.spice; \
+		printf '.include %s/cells/%s.spice\n' $(ROOT) ronmux_sw $(ROOT) ronmux_dec $(ROOT) ronmux_seldrv \
+			> build/slice/cells.spice; \
+		printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/slice/.spiceinit; \
+		cp benches/dec_slice.sp build/slice/; \
+		echo "== $$process $$temperature C $$vdd V"; \
+		(cd build/slice && ngspice -b dec_slice.sp > dec_slice.log 2>&1) || { cat build/slice/dec_slice.log; exit 1; }; \
+		if grep -qiE 'error|failed' build/slice/dec_slice.log; then \
+			grep -iE 'error|failed' build/slice/dec_slice.log; exit 1; \
+		fi; \
+		grep '^[a-z_0-9]* = ' build/slice/dec_slice.log || exit 1; \
 	done
 
 clean:

@@ -14,7 +14,7 @@ erase *
 # Floorplan
 # ---------------------------------------------------------------------------
 
-# Two tiers share one n-well in the middle. Tier A holds the phase delay and
+# Two tiers share one n-well in the middle. Tier A holds the phase 2 delay and
 # the four drivers, NMOS on the vss rail and PMOS above. Tier B is mirrored,
 # PMOS on the middle well and NMOS below the vdd rail, and holds the address
 # decode and the phase 1 delay.
