@@ -18,7 +18,7 @@ proc draw::rect {layer x1 y1 x2 y2} {
 
 proc draw::erase {layer x1 y1 x2 y2} {
     box values [units $x1] [units $y1] [units $x2] [units $y2]
-    erase $layer
+    magic::erase $layer
 }
 
 # ---------------------------------------------------------------------------

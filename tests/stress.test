@@ -187,4 +187,301 @@ test stress-4.5 {a vector of a missing node fails} -body {
     stress_run stress_run_missing_vector.sp
 } -returnCodes error -match glob -result {ngspice reported a failure*}
 
+# ---------------------------------------------------------------------------
+# Netlist of a block
+# ---------------------------------------------------------------------------
+
+proc stress_block_devices {name cell} {
+    set circuit [::stress::read_netlist [stress_case $name] $cell]
+    set devices {}
+    foreach device [dict get $circuit devices] {
+        lappend devices [dict values $device]
+    }
+    return $devices
+}
+
+test stress-5.1 {a block's leaves are flattened, inner nets by instance path} -body {
+    stress_block_devices stress_block_hier.spice blk
+} -result {{xone.XN sky130_fd_pr__nfet_01v8 a sel out vss} {xone.XP sky130_fd_pr__pfet_01v8 a xone.gb out vdd} {xone.XI sky130_fd_pr__nfet_01v8 xone.gb sel vss vss} {xtwo.XN sky130_fd_pr__nfet_01v8 b selb out vss} {xtwo.XP sky130_fd_pr__pfet_01v8 b xtwo.gb out vdd} {xtwo.XI sky130_fd_pr__nfet_01v8 xtwo.gb selb vss vss} {XINV sky130_fd_pr__nfet_01v8 selb sel vss vss}}
+
+test stress-5.2 {an inner net of a leaf is probed through both instances} -body {
+    set circuit [::stress::read_netlist [stress_case stress_block_hier.spice] blk]
+    set vectors [::stress::pair_vectors blk $circuit]
+    list [dict size $vectors] [dict get $vectors xone_xp_vgs] \
+        [string map {\" '} [::stress::node [lindex [dict get $vectors xone_xp_vgs] 2] \
+            [dict get $circuit ports]]]
+} -result {21 {xone.XP vgs xone.gb out} v('xdut.xone.gb')}
+
+test stress-5.3 {a block read through an include gives the same devices} -body {
+    expr {[stress_block_devices stress_block_include.spice blk]
+        eq [stress_block_devices stress_block_hier.spice blk]}
+} -result 1
+
+test stress-5.4 {an instance with a node too few fails} -body {
+    stress_block_devices stress_block_ports.spice blk
+} -returnCodes error -match glob -result {*line 10: Xone connects 4 nodes to the 5 ports of leaf}
+
+test stress-5.5 {a subcircuit that instantiates itself fails} -body {
+    stress_block_devices stress_block_loop.spice blk
+} -returnCodes error -match glob -result {*subcircuit blk instantiates itself}
+
+test stress-5.6 {a flat extraction keeps its piece nets, passes over R, C and the MIM} -body {
+    stress_block_devices stress_block_flat.spice blk
+} -result {{X0 sky130_fd_pr__nfet_01v8 a__1 xone_g out__2 vss__3}}
+
+test stress-5.7 {the project's schematic block reads with its leaves} -setup {
+    set dir [stress_scratch]
+    set channel [open [file join $dir cells.spice] w]
+    foreach cell {ronmux_sw ronmux_dec ronmux_seldrv ronmux8} {
+        puts $channel ".include [file join $root cells $cell.spice]"
+    }
+    close $channel
+} -body {
+    set circuit [::stress::read_netlist [file join $dir cells.spice] ronmux8]
+    set switch {}
+    foreach device [dict get $circuit devices] {
+        if {[dict get $device name] in {xswitch3.XMN xswitch3.XMP}} {
+            lappend switch [lrange [dict values $device] 2 end]
+        }
+    }
+    list [dict get $circuit ports] $switch
+} -cleanup {
+    file delete -force $dir
+} -result {{in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vdd vss} {{in3 xswitch3.gate out vss} {in3 phase1_b_3 out vdd}}}
+
+# ---------------------------------------------------------------------------
+# Stimulus of a block
+# ---------------------------------------------------------------------------
+
+test stress-6.1 {numbers with the SPICE scale suffixes} -body {
+    lmap text {490n 1meg 2.5u 1e-9 10p 3 1.5K} {format %.4g [::stress::number $text here]}
+} -result {4.9e-07 1e+06 2.5e-06 1e-09 1e-11 3 1500}
+
+test stress-6.2 {a number with a stray letter fails} -body {
+    ::stress::number 4x9n here
+} -returnCodes error -result {here: 4x9n is not a number}
+
+test stress-6.3 {the stop time and step limit of a stimulus} -body {
+    list [::stress::parameter [stress_case stress_block_stimulus.sp] stress_stop] \
+        [::stress::parameter [stress_case stress_block_stimulus.sp] stress_limit]
+} -result {2e-8 5e-11}
+
+test stress-6.4 {a stimulus without its stop time fails} -body {
+    ::stress::parameter [stress_case stress_block_no_stop.sp] stress_stop
+} -returnCodes error -match glob -result {stimulus *stress_block_no_stop.sp sets no .param stress_stop}
+
+test stress-6.5 {a stimulus with a control block of its own fails} -body {
+    ::stress::stimulus_nodes [stress_case stress_block_control.sp]
+} -returnCodes error -match glob -result {*the stimulus has a control block, which the bench writes}
+
+test stress-6.6 {a port that the stimulus leaves open fails} -setup {
+    set dir [stress_scratch]
+} -body {
+    set circuit [::stress::read_netlist [stress_case stress_block_cell.spice] blk]
+    ::stress::write_block_deck $dir [stress_case stress_block_header.spice] \
+        [stress_case stress_block_cell.spice] blk $circuit \
+        [stress_case stress_block_undriven.sp] 2e-8 5e-11
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -result {the stimulus stress_block_undriven.sp drives no port c of blk}
+
+# ---------------------------------------------------------------------------
+# Reduction of a block
+# ---------------------------------------------------------------------------
+
+test stress-7.1 {five samples erode in spans of 1, 2 and 4, then a rest of 1} -body {
+    ::stress::erosion {v("a")} 5
+} -result {{let stress_low = abs(v("a"))} {let stress_a = stress_low[0,stress_n-2]} {let stress_b = stress_low[1,stress_n-1]} {let stress_low = (stress_a + stress_b - abs(stress_a - stress_b))/2} {let stress_a = stress_low[0,stress_n-4]} {let stress_b = stress_low[2,stress_n-2]} {let stress_low = (stress_a + stress_b - abs(stress_a - stress_b))/2} {let stress_a = stress_low[0,stress_n-5]} {let stress_b = stress_low[1,stress_n-4]} {let stress_low = (stress_a + stress_b - abs(stress_a - stress_b))/2} {let stress_value = vecmax(stress_low)}}
+
+set stress_lines {
+    {stress_end 2.00000e-08}
+    {stress_peak 0 2.1}
+    {stress_held 0 2.1}
+    {stress_peak 1 2.4}
+    {Warning: a line that is not the reduction's}
+    {stress_held 1 1.6}
+}
+
+test stress-7.2 {peaks and held values come back in the order of the pairs} -body {
+    ::stress::read_reduction $stress_lines 2 2e-8
+} -result {{2.1 2.4} {2.1 1.6}}
+
+test stress-7.3 {a pair reported twice fails} -body {
+    ::stress::read_reduction [linsert $stress_lines end {stress_held 1 1.7}] 2 2e-8
+} -returnCodes error -result {the reduction reports stress_held of pair 1 twice}
+
+test stress-7.4 {a pair not reported fails} -body {
+    ::stress::read_reduction $stress_lines 3 2e-8
+} -returnCodes error -result {the reduction reports no stress_peak of pair 2 of 3}
+
+test stress-7.5 {a garbled value fails} -body {
+    ::stress::read_reduction [lreplace $stress_lines 3 3 {stress_peak 1 2.4.1}] 2 2e-8
+} -returnCodes error -result {unparsed line of the reduction: stress_peak 1 2.4.1}
+
+test stress-7.6 {a nan fails} -body {
+    ::stress::read_reduction [lreplace $stress_lines 2 2 {stress_held 0 nan}] 2 2e-8
+} -returnCodes error -result {unparsed line of the reduction: stress_held 0 nan}
+
+test stress-7.7 {a value left out by a failed let fails} -body {
+    ::stress::read_reduction [lreplace $stress_lines 2 2 {stress_held 0 }] 2 2e-8
+} -returnCodes error -result {unparsed line of the reduction: stress_held 0}
+
+test stress-7.8 {a pair beyond the deck's fails} -body {
+    ::stress::read_reduction [linsert $stress_lines end {stress_peak 2 1.0}] 2 2e-8
+} -returnCodes error -result {the reduction reports pair 2, the deck has 2}
+
+test stress-7.9 {a run that ends before the stop time fails} -body {
+    ::stress::read_reduction $stress_lines 2 3e-8
+} -returnCodes error -match glob -result {the run ends at 2.00000e-08 s, before the stop time 3e-8}
+
+test stress-7.10 {a log without the end time fails} -body {
+    ::stress::read_reduction [lrange $stress_lines 1 end] 2 2e-8
+} -returnCodes error -result {the reduction reports no end time}
+
+set stress_block_columns {a_vgs {XA vgs} a_vgd {XA vgd} b_vgs {XB vgs} b_vds {XB vds}}
+set stress_block_groups  {{n1 n2} {a_vgs} {n2 n3} {a_vgd b_vgs} {n4 n5} {b_vds}}
+
+test stress-7.11 {worst held on one group and worst peak on another, each vector of a group alike} -body {
+    ::stress::pick $stress_block_columns $stress_block_groups {} {2.1 1.9 2.3} {2.05 1.95 1.7}
+} -result {names {a_vgs a_vgd b_vgs b_vds} peak {b_vds 2.3} held {a_vgs 2.05}}
+
+test stress-7.12 {the same values in the other order of the groups} -body {
+    ::stress::pick $stress_block_columns $stress_block_groups {} {2.3 1.9 2.1} {1.7 1.95 2.05}
+} -result {names {a_vgs a_vgd b_vgs b_vds} peak {a_vgs 2.3} held {b_vds 2.05}}
+
+test stress-7.13 {equal values go to the first vector, and a trivial one is 0 V} -body {
+    ::stress::pick [dict merge $stress_block_columns {a_vds {XA vds}}] $stress_block_groups \
+        {a_vds} {1.8 1.8 1.8} {1.8 1.8 1.8}
+} -result {names {a_vgs a_vgd b_vgs b_vds a_vds} peak {a_vgs 1.8} held {a_vgs 1.8}}
+
+test stress-7.14 {a vector of the columns with no value fails} -body {
+    ::stress::pick [dict merge $stress_block_columns {a_vds {XA vds}}] $stress_block_groups \
+        {} {1.8 1.8 1.8} {1.8 1.8 1.8}
+} -returnCodes error -result {no value for the vector a_vds}
+
+# ---------------------------------------------------------------------------
+# Run of a block
+# ---------------------------------------------------------------------------
+
+# The same pair voltages written with wrdata and judged by held.tcl, a
+# second reckoning of the reduction that ngspice makes.
+proc stress_block_reference {dir} {
+    set channel [open [file join $dir reference.sp] w]
+    puts $channel "* reference of the block reduction"
+    puts $channel ".include [stress_case stress_block_header.spice]"
+    puts $channel ".include [stress_case stress_block_cell.spice]"
+    puts $channel ".include [stress_case stress_block_stimulus.sp]"
+    puts $channel "xdut a b c vss blk"
+    puts $channel ".control"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel "tran 1e-11 2e-08 0 5e-11"
+    puts $channel "let x1_vgs = v(b) - v(c)"
+    puts $channel "let x1_vgd = v(b) - v(a)"
+    puts $channel "let x1_vds = v(a) - v(c)"
+    puts $channel "wrdata reference.data x1_vgs x1_vgd x1_vds"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+    ::ngspice::run $dir reference.sp reference.log
+    set data [::held::read_data [file join $dir reference.data]]
+    set values [dict create]
+    foreach name [dict get $data names] column [dict get $data columns] {
+        dict set values $name [list [::held::peak $column] \
+            [::held::sustained [dict get $data times] $column 1e-9]]
+    }
+    return $values
+}
+
+test stress-8.1 {the reduction in ngspice agrees with held.tcl, from above by at most one grid step} -setup {
+    set dir [stress_scratch]
+} -body {
+    set circuit [::stress::read_netlist [stress_case stress_block_cell.spice] blk]
+    set deck [::stress::write_block_deck $dir [stress_case stress_block_header.spice] \
+        [stress_case stress_block_cell.spice] blk $circuit \
+        [stress_case stress_block_stimulus.sp] 2e-8 5e-11]
+    set groups [dict get $deck groups]
+    lassign [::stress::read_reduction [::ngspice::run $dir stress.sp stress.log] \
+        [dict size $groups] 2e-8] peaks helds
+    set reference [stress_block_reference $dir]
+
+    # by hand: x1_vgs held 2.1 V, x1_vds held 1.6 V, 1.608 V over 0.99 ns
+    set checks {}
+    set index 0
+    dict for {pair members} $groups {
+        lassign [dict get $reference [lindex $members 0]] peak held
+        set above [expr {[lindex $helds $index] - $held}]
+        lappend checks [lindex $members 0] \
+            [expr {abs([lindex $peaks $index] - $peak) < 1e-4}] \
+            [expr {$above > -1e-4 && $above < 0.01}]
+        incr index
+    }
+    list $checks [format %.3f [lindex [dict get $reference x1_vgs] 1]] \
+        [format %.3f [lindex [dict get $reference x1_vds] 1]]
+} -cleanup {
+    file delete -force $dir
+} -result {{x1_vgs 1 1 x1_vgd 1 1 x1_vds 1 1} 2.100 1.600}
+
+# Exit status and output of the command in its own tclsh
+proc stress_command {environment arguments} {
+    set status 0
+    if {[catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
+            {*}$environment [info nameofexecutable] [file join $::root benches stress.tcl] \
+            {*}$arguments 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind process code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : $kind}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# vgd = b - a and vds = a both reach 2.4 V at 6 ns, and the tie goes to vgd,
+# the first of the device's pairs
+test stress-8.2 {the block command reports its figures and the nets of the worst pairs} -setup {
+    set dir [stress_scratch]
+} -body {
+    stress_command [list SIGNOFF_DIR=$dir \
+        SIGNOFF_HEADER=[stress_case stress_block_header.spice] \
+        SIGNOFF_NETLIST=[stress_case stress_block_cell.spice]] \
+        [list blk [stress_case stress_block_stimulus.sp]]
+} -cleanup {
+    file delete -force $dir
+} -result {0 {vmax = 2.1000
+vpeak = 2.4000
+worst held: X1 vgs
+worst peak: X1 vgd
+devices judged: 1
+worst held nets: b c
+worst peak nets: b a}}
+
+test stress-8.3 {one argument fails with the usage} -body {
+    stress_command {} {ronmux8}
+} -result {1 {stress: usage: tclsh benches/stress.tcl ?CELL STIMULUS?}}
+
+test stress-8.4 {the block command exits 1 without its environment} -body {
+    stress_command {} [list ronmux8 benches/stress_block.sp]
+} -result {1 {stress: SIGNOFF_DIR is not set}}
+
+test stress-8.5 {a stimulus without its stop time fails} -setup {
+    set dir [stress_scratch]
+} -body {
+    stress_command [list SIGNOFF_DIR=$dir \
+        SIGNOFF_HEADER=[stress_case stress_block_header.spice] \
+        SIGNOFF_NETLIST=[stress_case stress_block_cell.spice]] \
+        [list blk [stress_case stress_block_no_stop.sp]]
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 {stress: stimulus *sets no .param stress_stop}}
+
+test stress-8.6 {a missing stimulus fails} -setup {
+    set dir [stress_scratch]
+} -body {
+    stress_command [list SIGNOFF_DIR=$dir \
+        SIGNOFF_HEADER=[stress_case stress_block_header.spice] \
+        SIGNOFF_NETLIST=[stress_case stress_block_cell.spice]] \
+        [list blk benches/no_such_stimulus.sp]
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 {stress: cannot read stimulus *no_such_stimulus.sp}}
+
 cleanupTests

@@ -4,7 +4,7 @@
 
 ronmux8 is an 8:1 analog input multiplexer for SKY130 ADC front ends. It connects one of eight inputs from 0.1 to 1.7 V to the bottom plate of its own 1 pF MIM sampling capacitor, on a supply of 1.62 to 1.98 V. Each channel is a complementary transmission gate whose NMOS gate is bootstrapped, and it closes in two phases to limit the stress on its devices at turn-on. The specification is the locked limits file signoff/ronmux8.limits.toml.
 
-The project is written in Tcl, as tclsh scripts, ngspice control scripts and Magic Tcl. The sizing engine bin/ronmux reads a spec file, specs/ronmux8.spec for the 8:1 block, and sizes the transmission gate and the sampling capacitor from ngspice runs of the drawn switch (the document ronmux sizing engine). So far only the channel switch leaf ronmux_sw has a schematic, a layout script and benches. The decoder slice, the sampling capacitor, the reference decoupling, the guard ring and the tiler for N = 4, 8 and 16 are not built yet, and ronmux8 has no layout.
+The project is written in Tcl, as tclsh scripts, ngspice control scripts and Magic Tcl. The sizing engine bin/ronmux reads a spec file, specs/ronmux8.spec for the 8:1 block, and sizes the transmission gate and the sampling capacitor from ngspice runs of the drawn switch (the document ronmux sizing engine). The leaf cells ronmux_sw (channel switch), ronmux_dec (decoder slice), ronmux_seldrv (select driver) and ronmux_guard (guard strip) are drawn shape by shape, and layout/tile.tcl tiles them into ronmux4, ronmux8 and ronmux16 with their netlists (the documents ronmux block tiling and ronmux_dec decoder slice). The sampling capacitor and the reference decoupling are not drawn yet, so the blocks have no top or vref port.
 
 ## 2. Set-up
 
@@ -12,8 +12,8 @@ Two commands do all the set-up and checking on a fresh machine, run from the pro
 
 | command | what it does |
 |---|---|
-| `make` | builds the ronmux_sw leaf layout, extracts it, runs the sizing engine on specs/ronmux8.spec and stops if the switch schematic is not at its sizes |
-| `make test` | runs `make`, the tcltest suite, then `signoff run signoff/ronmux8.toml` |
+| `make` | builds the leaf layouts, extracts the switch, runs the sizing engine on specs/ronmux8.spec, stops if the switch schematic is not at its sizes, and tiles the 4:1, 8:1 and 16:1 blocks |
+| `make test` | runs `make`, the tcltest suite, drc and lvs of the 4:1 and 16:1 blocks, then `signoff run signoff/ronmux8.toml` |
 
 CI runs .ci/run. It installs the Debian packages of section 3 that are missing, stops with a message naming any machine tool that is missing, runs `make test` and prints signoff/pending at the end. Its exit status is that of `make test`. It needs nothing in HOME.
 
@@ -61,8 +61,8 @@ The folders are listed in the following table.
 | ronmux/ | Tcl code of the sizing engine, one file a step, and of the project's own checks and measurements |
 | specs/ | spec files of the sizing engine |
 | benches/ | ngspice decks and bench scripts |
-| cells/ | SPICE schematics of the leaf cells |
-| layout/ | Magic Tcl layout scripts |
+| cells/ | SPICE schematics of the leaf cells, and the block netlists that the tiler generates |
+| layout/ | Magic Tcl layout scripts of the leaves and the tiler |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | doc/ | design notes and the design review table |
 | tests/ | tcltest files, miss list, cases, fixtures, faults |
