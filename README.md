@@ -39,17 +39,27 @@ The tcltest suite is run by `tclsh tests/all.tcl`, which sources every tests/*.t
 
 ## 5. CI time
 
-CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 442 s on commit 67c6055 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME. The times of its steps are given in the following table. The sizing run and the tcltest suite were timed on their own on the same two cores, and the signoff run is the remainder of the whole.
+CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 988 s on commit 5c58265 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME. The times of its steps are given in the following table. The signoff spec group printed its own time, the sizing run and the tcltest suite were timed on their own on the same two cores at 67c6055, and the layout checks are the remainder.
 
 | step | time on two cores |
 |---|---|
-| layout build and extraction of ronmux_sw | 2 s |
+| layout build, tiling and extraction of ronmux_sw | about 10 s |
 | sizing engine, 63 ngspice runs at 21 corners | 222 s |
-| tcltest suite, 440 cases | 25 s |
-| signoff run, with the leaf rows at their corners and one fault | 193 s |
-| .ci/run in all | 442 s |
+| tcltest suite, 533 cases | about 30 s |
+| drc and lvs of the 4:1 and 16:1 blocks | 16 s |
+| signoff run: drc, lvs, pex, faults | about 30 s |
+| signoff run: spec rows of the leaf and the block | 597 s |
+| .ci/run in all | 988 s |
 
-Most of the sizing run is the 21 transients of the extracted switch, about 15 s each on one core. Most of the signoff run is the leaf's own rows. The sw_refresh bench simulates 50 us and takes about 60 s per run on one core, three times the 20 s that the architecture, section 8, gives each block bench, so it runs at the two slow corners only.
+The block benches were timed at tt on one core on the extracted ronmux8. Each is over the 20 s that the architecture, section 8, gives a bench, and the times are given in the following table.
+
+| bench | time at tt, one core |
+|---|---|
+| ron | 39 s |
+| bbm | 22 s |
+| stress | 37 s |
+
+The ron bench takes about 4,700 time points, two edges for each of 17 inputs on 8 channels. The block is extracted with capacitance only, since with wire resistance the same benches took 236, 96 and 199 s. The sw_refresh bench of the leaf simulates 50 us and takes about 60 s per run on one core, so it runs at the two slow corners only.
 
 ## 6. Repository
 

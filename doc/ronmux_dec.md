@@ -121,3 +121,4 @@ Each extracted run, with sixteen extracted slices of 267 wiring resistors each, 
 - The behaviour with en high from power-up (fix R4) and mismatch between slices (make mc500) were not simulated.
 - The address glitch filtering of section 3 was reasoned from the delays, not measured with a multi-bit change.
 - `make slice` runs the bench on the schematics at the three corners of section 6. The extracted runs are not a make target, since each takes about 6 minutes.
+- In the block stress bench the slice holds the largest pair voltages of ronmux8, 2.268 V across its stack nodes at ff_1v98_m40 and a peak of 2.574 V on dd at ff_1v98_125, past the stress rows of 2.0 and 2.2 V (the document ronmux block tiling, section 6). The stack nodes and the delay chain are to be changed.

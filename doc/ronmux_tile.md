@@ -54,6 +54,22 @@ The area of ronmux8 does not hold the sampling capacitor and the vref decoupling
 
 The block is extracted with capacitance only. With wire resistance, a 100 ns transient of the extracted ronmux8 at tt took 341 s against 11 s, so the block benches could not run at ten corners within the hour of CI. The wire and contact resistance of a switch is carried by the leaf's own rows, which run on its extraction with resistance.
 
-## 6. Faults
+## 6. Measured figures
+
+The block rows were measured on the extraction with capacitance only, by the CI run of commit 5c58265 (`.ci/run` in a fresh clone on two cores, `signoff run signoff/ronmux8.toml`, SIGNOFF OPEN). They are given in the following table with the worst corner.
+
+| row | limit | worst | corner |
+|---|---|---|---|
+| ron_max | 1000 ohm | 507.0 ohm | ss_1v62_m40 |
+| bbm | above 0 ns | 0.591 ns | ff_1v98_125 |
+| stress | 2.0 V held for 1 ns | 2.268 V, not met | ff_1v98_m40 |
+| stress_peak | 2.2 V | 2.574 V, not met | ff_1v98_125 |
+| area | 5000 um2 | 3578.8 um2 | |
+
+The ron bench tracks each channel over a staircase of inputs, 20 ns a point after a 15 ns lead, and reads 256.5 ohm at tt. The leaf's own bench, which reads 37 ns after phase 2 and includes the wire resistance, gives 650 ohm at ss_1v62_m40 against the block's 507 ohm. The difference was not broken down. The sizing engine predicted 609 ohm there, so the second comparison of the engine, which its note leaves open, would not hold within 15 % at that corner with the bench as it is.
+
+Both stress rows fail inside the decoder slice, never in a switch device. The held figure is the drain-source voltage across the internal node of a series stack, high1 of the decode NOR3 pull-up or low01 of an address NAND2 pull-down, which select changes couple past the rails while the stack is off. The peak figure is the delay node dd, which overshoots vdd when c1 rises on the fast-off path. The slice is to be changed, and both rows stand in the pending list with these figures.
+
+## 7. Faults
 
 The fault output_open leaves out the via2 of channel 3's out tap, and signoff run catches it by lvs. The fault quarter_width, which cuts the NMOS of one channel, is not built, as the pending list says.
