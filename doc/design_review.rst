@@ -10,9 +10,9 @@ ronmux8, with its fix and the test or run that covers it. Every finding of
 the first review has a fix, so none needs a reason for going without one.
 Corners are named by process, supply and temperature, as in ss_1v62_m40.
 
-Only the channel switch leaf ronmux_sw and the sizing engine are built so
-far. The tests and runs named below are listed with their state in the
-following table.
+The channel switch, the decoder slice, the select driver, the guard
+strips, the tiled blocks and the sizing engine are built so far. The tests
+and runs named below are listed with their state in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -49,9 +49,13 @@ following table.
    * - drc, lvs, pex
      - ronmux_sw under signoff run
      - exist
-   * - Block benches
-     - ron, bbm, stress, settle, isolation, pedestal, capacitance, moscap,
-       droop and the power-up case
+   * - Block benches ron, bbm and stress
+     - On-resistance of every channel, break-before-make gap at every
+       select change, and pair voltages of every device of ronmux8 with a
+       power-up case in which en is high from the start
+     - exist
+   * - Other block benches
+     - settle, isolation, pedestal, capacitance, moscap and droop
      - not built
    * - Sizing engine
      - Gate curves, conductance tables, finger counts, direct sweep and
