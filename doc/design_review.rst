@@ -94,7 +94,9 @@ given in the following table.
        limit is split into 2.0 V held for 1 ns and 2.2 V at any instant.
      - Stress bench with stiff 0.1 V and 1.7 V sources and full-scale
        turn-ons in both directions, at every corner.
-     - For the leaf, as sw_stress. The block stress bench is not built.
+     - For the leaf, as sw_stress. The block stress bench runs on ronmux8;
+       its switch devices stay within both rows, and the rows fail inside
+       the decoder slice (2.268 V held, 2.574 V peak).
    * - R2
      - The cascode of the gate pull-down is overstressed for inputs above
        VDD - Vth.
@@ -108,7 +110,7 @@ given in the following table.
      - Stress bench, and the pair-voltage table of the switch's design
        note.
      - For the leaf, as sw_stress and the pair-voltage table of the
-       ronmux_sw design note. The block stress bench is not built.
+       ronmux_sw design note, and in the block stress bench.
    * - R3
      - The boost leaks away during a long track.
      - At fs_1v62_125 a 0.42/0.15 um pfet_01v8 precharge device leaks 7 to
@@ -118,7 +120,8 @@ given in the following table.
      - Devices on the boosted node have long channels, and en is low at
        least once in every 5 us (the architecture, sections 1 and 2.1).
      - On-resistance at the end of a 5 us track at the 125 C corners.
-     - For the leaf, as sw_track. The block ron bench is not built.
+     - For the leaf, as sw_track, and in the block ron bench, which reads
+       each channel at the end of a 5 us track at the 125 C corners.
    * - R4
      - A channel selected from power-up is never boosted.
      - With en high and sel = 3 from power-up at ss_1v62_m40, C_B never
@@ -128,7 +131,9 @@ given in the following table.
        every bench starts with en low (the architecture, section 1).
      - A power-up case of the block ron bench with en high, which shows
        and documents the behaviour.
-     - No. It needs the decoder slice and the block.
+     - In part. The block stress bench starts with en high and sel = 3 and
+       holds the channel's pair voltages before its first off phase; the
+       on-resistance in that state is not printed as a figure.
    * - R5
      - A DC or operating-point bench cannot see the bootstrap.
      - C_B is open at DC, so an operating point of a 3/6 um gate reads
@@ -139,8 +144,9 @@ given in the following table.
      - Transient on-resistance bench, checked at one point against an
        operating-point sweep with an ideal source at the boosted gate
        voltage.
-     - For the leaf, as sw_ron and sw_op, which agree within 0.2 %. The
-       block ron bench is not built.
+     - For the leaf, as sw_ron and sw_op, which agree within 0.2 %, and
+       for the block as ron, 507 ohm at ss_1v62_m40. The block's own
+       operating-point check is not built.
    * - R6
      - The on-resistance tables use the wrong gate drive.
      - Ground-referenced capacitance on the boosted node gives a drive of
@@ -192,8 +198,8 @@ given in the following table.
        has its own n-well 1.27 um from the vdd wells (the architecture,
        section 2.1).
      - Stress bench over every extracted device, and DRC and LVS.
-     - For the leaf, as sw_stress and the drc and lvs of ronmux_sw. The
-       block stress bench is not built.
+     - For the leaf, as sw_stress and the drc and lvs of ronmux_sw, and for
+       the block as stress, drc and lvs of ronmux8.
    * - R10
      - CI as first planned could not end within 60 minutes.
      - About 375 ngspice runs at 4.2 s of library loading each, a moscap
