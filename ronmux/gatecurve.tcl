@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 
 namespace eval ::gatecurve {
     variable cell  ronmux_sw
@@ -127,17 +128,6 @@ proc ::gatecurve::deck {dir corner inputs netlist} {
 # Reading
 # ---------------------------------------------------------------------------
 
-# Finite number, since Tcl takes nan and inf for doubles.
-proc ::gatecurve::finite {text} {
-    if {![string is double -strict $text]} {
-        return 0
-    }
-    if {[catch {expr {abs($text) < 1e300}} small]} {
-        return 0
-    }
-    return $small
-}
-
 # Curve as a list of {input gate} pairs in the order of inputs. Each input
 # must be read once, near its point, and the gate must stand above it.
 proc ::gatecurve::read {lines inputs} {
@@ -148,7 +138,7 @@ proc ::gatecurve::read {lines inputs} {
         if {[lindex $tokens 0] ne "gate_point"} {
             continue
         }
-        if {[llength $tokens] != 3 || ![finite [lindex $tokens 1]] || ![finite [lindex $tokens 2]]} {
+        if {[llength $tokens] != 3 || ![::sizes::finite [lindex $tokens 1]] || ![::sizes::finite [lindex $tokens 2]]} {
             error "unparsed gate point line: [string trim $line]"
         }
         lappend curve [lrange $tokens 1 2]

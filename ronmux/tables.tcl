@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 
 namespace eval ::tables {
     # reference fingers, the finger widths of the drawn switch
@@ -96,16 +97,6 @@ proc ::tables::deck {dir corner curve {fingers {1 1}} {name table}} {
 # Reading
 # ---------------------------------------------------------------------------
 
-proc ::tables::finite {text} {
-    if {![string is double -strict $text]} {
-        return 0
-    }
-    if {[catch {expr {abs($text) < 1e300}} small]} {
-        return 0
-    }
-    return $small
-}
-
 # Table rows {input gate gn gp} in the order of the curve. Each point must
 # appear once, at its input and gate, with both conductances above zero.
 proc ::tables::read {lines curve} {
@@ -120,7 +111,7 @@ proc ::tables::read {lines curve} {
             error "unparsed conductance line: [string trim $line]"
         }
         foreach token [lrange $tokens 1 end] {
-            if {![finite $token]} {
+            if {![::sizes::finite $token]} {
                 error "unparsed conductance line: [string trim $line]"
             }
         }
