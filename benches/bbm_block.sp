@@ -10,7 +10,7 @@
 * the .include lines of cells/ronmux_sw.spice, ronmux_dec.spice,
 * ronmux_seldrv.spice and ronmux8.spice. Then, in a folder of its own,
 *   SIGNOFF_DIR=$PWD SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=cells.spice \
-*     tclsh /work/main/benches/bbm.tcl
+*     tclsh benches/bbm.tcl
 
 .param bbm_enable = 20n
 

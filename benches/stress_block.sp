@@ -9,7 +9,7 @@
 * the .include lines of cells/ronmux_sw.spice, ronmux_dec.spice,
 * ronmux_seldrv.spice and ronmux8.spice. Then, in a folder of its own,
 *   SIGNOFF_DIR=$PWD SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=cells.spice \
-*     tclsh /work/main/benches/stress.tcl ronmux8 benches/stress_block.sp
+*     tclsh benches/stress.tcl ronmux8 benches/stress_block.sp
 * with the stimulus named from the project's root or by its whole path.
 *
 * 0 to 10 ns     vdd, en and sel = 3 rise together, the inputs with them
