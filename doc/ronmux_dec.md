@@ -122,3 +122,4 @@ Each extracted run, with sixteen extracted slices of 267 wiring resistors each, 
 - The address glitch filtering of section 3 was reasoned from the delays, not measured with a multi-bit change.
 - `make slice` runs the bench on the schematics at the three corners of section 6. The extracted runs are not a make target, since each takes about 6 minutes.
 - In the block stress bench the slice holds the largest pair voltages of ronmux8, 2.268 V across its stack nodes at ff_1v98_m40 and a peak of 2.574 V on dd at ff_1v98_125, past the stress rows of 2.0 and 2.2 V (the document ronmux block tiling, section 6). The stack nodes and the delay chain are to be changed.
+- A change of the schematic was tried in a run folder and not committed. Keepers held the stack nodes low01, low23, high1 and high2 at their rails while their stacks are off, en_b moved to the vdd end of the NOR3 pull-up, the phase1_b and phase2_b NAND2 inputs were reordered, and the long second stages of both delays were replaced by short inverters loaded by nfet capacitors to vss. In the block stress bench on the schematic this gave 1.870 V held and 2.120 V peak at tt, against 2.162 and 2.536 V, but 2.007 and 2.304 V at ff_1v98_m40 and 2.005 and 2.266 V at ff_1v98_125. The held figure at the ff corners was then the switch's boost_drive to cb_top pair, and the peaks of 20 to 40 ps came from select-line edges of about 30 ps. The gap at ff_1v98_m40 fell to 0.323 ns. Slower select-line edges in ronmux_seldrv, or more capacitance on the stack nodes, are the next step, and neither the layout nor drc and lvs of the change were done.

@@ -82,6 +82,8 @@ The figures below were measured by the sizing run of specs/ronmux8.spec named in
 | 1 pF square | 22.20 um |
 | 24.36 x 22.60 um plate over the substrate | 10.66 fF |
 
+The phase1 and phase1_b lanes that the tiler needs were added to the leaf after that run. The CI run of commit e05b3e4, on the leaf with the lanes, gave the same sizes, a worst prediction of 611.3 ohm at the same point, a hand point of 2.4682 V (ratio 0.9431) and a largest difference of 1.96 %.
+
 The least counts meet the target, so the drawn switch is at the engine's sizes and `ronmux check` passes. The extracted leaf reads 648 ohm at the same corner in its own ron bench, about 40 ohm above the prediction, which is the wiring and contact resistance that the margin is kept for.
 
 The predictions of the plan are not all met by the kit. Four 11.02 um units give 1000.5 fF by the kit's model, not 998 fF, because the model shrinks each side by 25 nm rather than growing it by 0.15 um.
