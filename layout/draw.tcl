@@ -206,3 +206,27 @@ proc draw::mcon_strip {x bottom top} {
         rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
 }
+
+# ---------------------------------------------------------------------------
+# Gate pads and ports
+# ---------------------------------------------------------------------------
+
+# Poly pad with one contact and its local interconnect, long side vertical
+proc draw::poly_pad {x y} {
+    rect poly     [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# Port labels from {name layer {x y}} triples, numbered in their order,
+# which must be the schematic's.
+proc draw::ports {places} {
+    set index 0
+    foreach {name layer place} $places {
+        lassign $place x y
+        box values [units [expr {$x - 0.05}]] [units [expr {$y - 0.05}]] \
+            [units [expr {$x + 0.05}]] [units [expr {$y + 0.05}]]
+        label $name c $layer
+        port make [incr index]
+    }
+}

@@ -229,25 +229,19 @@ if {[llength $unused]} {
 # Ports, in the schematic's order
 # ---------------------------------------------------------------------------
 
-proc port_label {name layer x y} {
-    global port_index
-    box values [draw::units [expr {$x - 0.05}]] [draw::units [expr {$y - 0.05}]] \
-        [draw::units [expr {$x + 0.05}]] [draw::units [expr {$y + 0.05}]]
-    label $name c $layer
-    port make [incr port_index]
-}
-
-set port_index 0
+set port_places {}
 for {set k 0} {$k < $channels} {incr k} {
-    port_label in$k metal4 0.25 [expr {$row_base + $k * $pitch + $io_y}]
+    lappend port_places in$k metal4 [list 0.25 [expr {$row_base + $k * $pitch + $io_y}]]
 }
-port_label out metal3 [expr {$switch_x + $out_x}] [expr {$line_top - 0.30}]
+lappend port_places out metal3 [list [expr {$switch_x + $out_x}] [expr {$line_top - 0.30}]]
 for {set bit 0} {$bit < $bits} {incr bit} {
-    port_label sel$bit metal2 0.10 [dict get $select_inputs sel$bit]
+    lappend port_places sel$bit metal2 [list 0.10 [dict get $select_inputs sel$bit]]
 }
-port_label en  metal2 0.10 [dict get $select_inputs en]
-port_label vdd metal3 [line_x vdd] [expr {$line_top - 0.30}]
-port_label vss metal2 $strap_x [expr {$column_top - 0.30}]
+lappend port_places \
+    en  metal2 [list 0.10 [dict get $select_inputs en]] \
+    vdd metal3 [list [line_x vdd] [expr {$line_top - 0.30}]] \
+    vss metal2 [list $strap_x [expr {$column_top - 0.30}]]
+draw::ports $port_places
 
 # ---------------------------------------------------------------------------
 # Views

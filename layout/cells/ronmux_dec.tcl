@@ -67,12 +67,6 @@ set y_phase1_b     3.60
 # Local shapes
 # ---------------------------------------------------------------------------
 
-proc poly_pad {x y} {
-    draw::rect poly     [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    draw::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    draw::rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-}
-
 # Poly pad with its local interconnect spread sideways
 proc poly_pad_h {x y} {
     draw::rect poly     [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
@@ -214,7 +208,7 @@ set x_phase1_pad [draw::middle [dict get $pa1 g0]]
 join_gate [dict get $pa1 g0] [expr {$a_n_bottom + 0.42}] [expr {$a_p_top - 0.84}]
 join_gate [dict get $na2 g0] [expr {$a_n_bottom + 2.00}] [expr {$a_p_top - 2.00}]
 
-poly_pad $x_phase1_pad 4.20
+draw::poly_pad $x_phase1_pad 4.20
 wide_pad $x_e1 3.60
 
 # e1 from both drains to the second stage
@@ -244,9 +238,9 @@ foreach gate {g0 g1 g2} {
     join_gate [dict get $nb $gate] [expr {$a_n_bottom + 1.00}] [expr {$a_p_top - 1.26}]
 }
 
-poly_pad 5.465 5.04
-poly_pad 5.965 3.60
-poly_pad 6.465 4.20
+draw::poly_pad 5.465 5.04
+draw::poly_pad 5.965 3.60
+draw::poly_pad 6.465 4.20
 
 # phase2, out at its own height
 set x [dict get $nb d0]
@@ -284,9 +278,9 @@ join_gate [dict get $nc g0] [expr {$a_n_bottom + 1.00}] [expr {$a_p_top - 1.26}]
 join_gate [dict get $nd g0] [expr {$a_n_bottom + 2.00}] [expr {$a_p_top - 2.00}]
 join_gate [dict get $nd g1] [expr {$a_n_bottom + 2.00}] [expr {$a_p_top - 2.00}]
 
-poly_pad 7.815 3.35
-poly_pad 8.33 3.82
-poly_pad 8.83 4.20
+draw::poly_pad 7.815 3.35
+draw::poly_pad 8.33 3.82
+draw::poly_pad 8.83 4.20
 
 # phase1: out at its own height, and in local interconnect to the phase 2 delay
 set x [dict get $nc d0]
@@ -359,8 +353,8 @@ set pe [draw::row p 0.75 $b_p_bottom 0.84 {vdd {0.15 a0} {n01 0.55} {0.15 a1} {v
 foreach gate {g0 g1} {
     join_gate [dict get $ne $gate] $p_nand_top $n_nand
 }
-poly_pad 1.115 $t4
-poly_pad 1.815 $t4
+draw::poly_pad 1.115 $t4
+draw::poly_pad 1.815 $t4
 li_v [dict get $ne d2] $t1 [expr {$n_nand + 0.04}]
 li_v [dict get $pe d1] [expr {$p_nand_top - 0.04}] $t1
 li_h $t1 [dict get $pe d1] 3.365
@@ -375,8 +369,8 @@ foreach gate {g0 g1 g2} {
     join_gate [dict get $nf $gate] [expr {$b_p_bottom + 1.00}] [expr {$b_n_top - 1.00}]
 }
 poly_pad_h 3.365 $t1
-poly_pad 3.865 $stub_en_b
-poly_pad 4.565 $t2
+draw::poly_pad 3.865 $stub_en_b
+draw::poly_pad 4.565 $t2
 set x [dict get $nf d0]
 mcon $x 8.05
 mcon $x 10.90
@@ -395,8 +389,8 @@ set pg [draw::row p 5.23 $b_p_bottom 0.84 {{vdd 0.55} {0.15 a2} {n23 0.55} {0.15
 foreach gate {g0 g1} {
     join_gate [dict get $ng $gate] $p_nand_top $n_nand
 }
-poly_pad 5.855 $t4
-poly_pad 6.555 $t4
+draw::poly_pad 5.855 $t4
+draw::poly_pad 6.555 $t4
 li_v [dict get $ng d0] $t2 [expr {$n_nand + 0.04}]
 li_v [dict get $pg d1] [expr {$p_nand_top - 0.04}] $t2
 li_h $t2 4.565 [dict get $pg d1]
@@ -418,7 +412,7 @@ set x_c1 [draw::middle [dict get $nh2 g0]]
 join_gate [dict get $ph1 g0] $p_nand_top [expr {$b_n_top - 0.42}]
 join_gate [dict get $nh2 g0] [expr {$b_p_bottom + 1.00}] [expr {$b_n_top - 1.00}]
 
-poly_pad $x_d_pad $t3
+draw::poly_pad $x_d_pad $t3
 mcon $x_d_pad $t3
 wide_pad $x_c1 10.10
 
@@ -463,13 +457,6 @@ set port_places [list \
     vdd      metal1 [list 0.30 [expr {$vdd_rail + $rail / 2.0}]] \
     vss      metal1 [list 0.30 [expr {$rail / 2.0}]]]
 
-set index 0
-foreach {name layer place} $port_places {
-    lassign $place x y
-    box values [draw::units [expr {$x - 0.05}]] [draw::units [expr {$y - 0.05}]] \
-        [draw::units [expr {$x + 0.05}]] [draw::units [expr {$y + 0.05}]]
-    label $name c $layer
-    port make [incr index]
-}
+draw::ports $port_places
 
 save ronmux_dec

@@ -35,8 +35,6 @@ draw::rect mcon 0.155 0.155 0.325 0.325
 # Port
 # ---------------------------------------------------------------------------
 
-box values [draw::units 0.19] [draw::units 0.19] [draw::units 0.29] [draw::units 0.29]
-label vss c metal1
-port make 1
+draw::ports [list vss metal1 {0.24 0.24}]
 
 save ronmux_guard

@@ -47,12 +47,6 @@ set level4         6.35
 # Local shapes
 # ---------------------------------------------------------------------------
 
-proc poly_pad {x y} {
-    draw::rect poly     [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    draw::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    draw::rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-}
-
 proc mcon_cut {x y} {
     draw::rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     draw::rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -68,7 +62,7 @@ proc gate_input {span x_stack y} {
     global n_top p_bottom
     draw::rect poly [lindex $span 0] $n_top [lindex $span 1] $p_bottom
     set x [draw::middle $span]
-    poly_pad $x $y
+    draw::poly_pad $x $y
     li_h $y $x $x_stack
     mcon_cut $x_stack $y
     draw::via1 $x_stack $y
@@ -144,7 +138,7 @@ proc buffer {x y_input y_internal x_line y_line} {
     set span [dict get $places g1]
     draw::rect poly [lindex $span 0] $n_top [lindex $span 1] $p_bottom
     set x_gate [draw::middle $span]
-    poly_pad $x_gate $y_internal
+    draw::poly_pad $x_gate $y_internal
     set x_internal [dict get $places d0]
     mcon_cut $x_internal $y_internal
     li_h $y_internal $x_internal $x_gate
@@ -200,13 +194,6 @@ lappend port_places \
     vdd metal1 [list 0.30 [expr {$vdd_rail + $rail / 2.0}]] \
     vss metal1 [list 0.30 [expr {$rail / 2.0}]]
 
-set index 0
-foreach {name layer place} $port_places {
-    lassign $place x y
-    box values [draw::units [expr {$x - 0.05}]] [draw::units [expr {$y - 0.05}]] \
-        [draw::units [expr {$x + 0.05}]] [draw::units [expr {$y + 0.05}]]
-    label $name c $layer
-    port make [incr index]
-}
+draw::ports $port_places
 
 save ronmux_seldrv

@@ -55,12 +55,6 @@ set riser_vdd      [expr {13.80 + $widening}]
 # Local shapes
 # ---------------------------------------------------------------------------
 
-proc poly_pad {x y} {
-    draw::rect poly     [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    draw::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    draw::rect locali   [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-}
-
 # Gate poly from the diffusion edge to a pad at (x, y), through a jog
 proc gate_to_pad {span edge x y} {
     lassign $span left right
@@ -71,7 +65,7 @@ proc gate_to_pad {span edge x y} {
     }
     draw::rect poly [expr {min($left, $x - 0.075)}] [expr {$y - 0.075}] \
         [expr {max($right, $x + 0.075)}] [expr {$y + 0.075}]
-    poly_pad $x $y
+    draw::poly_pad $x $y
 }
 
 # Pad stacked up to metal2
@@ -143,7 +137,7 @@ lassign [dict get $a g2] g2_left g2_right
 draw::rect poly $g1_left $t1 $g1_right $n_bottom
 draw::rect poly $g2_left $t1 $g2_right $n_bottom
 draw::rect poly $g1_left [expr {$t1 - 0.165}] $g2_right [expr {$t1 + 0.165}]
-poly_pad $x_out $t1
+draw::poly_pad $x_out $t1
 pad_to_metal2 $x_out $t1
 draw::hwire metal2 $t1 $x_out $riser_gate $track_width
 
@@ -221,7 +215,7 @@ lassign [dict get $c g3] left_3 right_3
 draw::rect poly $left_2 $t1 $right_2 $n_bottom
 draw::rect poly $left_3 $t1 $right_3 $n_bottom
 draw::rect poly $left_2 [expr {$t1 - 0.165}] $right_3 [expr {$t1 + 0.165}]
-poly_pad $x_cascode_gate $t1
+draw::poly_pad $x_cascode_gate $t1
 pad_to_metal2 $x_cascode_gate $t1
 draw::hwire metal2 $t1 $x_cascode_gate $riser_vdd $track_width
 
@@ -248,7 +242,7 @@ lassign [dict get $e g2] g2_left g2_right
 draw::rect poly $g1_left $e_top $g1_right $y_phase1_b
 draw::rect poly $g2_left $e_top $g2_right $y_phase1_b
 draw::rect poly $g1_left [expr {$y_phase1_b - 0.165}] $g2_right [expr {$y_phase1_b + 0.165}]
-poly_pad $x_out $y_phase1_b
+draw::poly_pad $x_out $y_phase1_b
 pad_to_metal2 $x_out $y_phase1_b
 draw::hwire metal2 $y_phase1_b $x_out $riser_phase1_b $track_width
 
@@ -353,7 +347,7 @@ lassign [dict get $g g2] left_2 right_2
 draw::rect poly $left_1 $m3 $right_1 $boost_bottom
 draw::rect poly $left_2 $m3 $right_2 $boost_bottom
 draw::rect poly $left_1 [expr {$m3 - 0.165}] $right_2 [expr {$m3 + 0.165}]
-poly_pad $x_precharge $m3
+draw::poly_pad $x_precharge $m3
 pad_to_metal2 $x_precharge $m3
 
 draw::mcon $x_precharge $g_mid
@@ -379,7 +373,7 @@ lassign [dict get $h g2] left_2 right_2
 draw::rect poly $left_1 $m2 $right_1 $boost_bottom
 draw::rect poly $left_2 $m2 $right_2 $boost_bottom
 draw::rect poly $left_1 [expr {$m2 - 0.165}] $right_2 [expr {$m2 + 0.165}]
-poly_pad $x_boost $m2
+draw::poly_pad $x_boost $m2
 pad_to_metal2 $x_boost $m2
 
 # ---------------------------------------------------------------------------
@@ -489,13 +483,6 @@ set port_places [list \
     vdd      metal1 [list 0.30 [expr {$vdd_rail + $rail / 2.0}]] \
     vss      metal1 [list 0.30 [expr {$rail / 2.0}]]]
 
-set index 0
-foreach {name layer place} $port_places {
-    lassign $place x y
-    box values [draw::units [expr {$x - 0.05}]] [draw::units [expr {$y - 0.05}]] \
-        [draw::units [expr {$x + 0.05}]] [draw::units [expr {$y + 0.05}]]
-    label $name c $layer
-    port make [incr index]
-}
+draw::ports $port_places
 
 save ronmux_sw
