@@ -88,9 +88,9 @@ set lane_width   0.32
 
 # in and out of the switch, in its own microns: in through the metal2 bridge
 # of its two columns, out on its metal1 column above the bridge
-set in_x         2.20
-set io_y         4.85
-set out_x        2.99
+set in_x         2.50
+set io_y         4.70
+set out_x        3.29
 set out_y        7.50
 
 set guard_left   [expr {$dec_width + 0.50}]

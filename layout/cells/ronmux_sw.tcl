@@ -23,7 +23,13 @@ set p_finger       6.00
 set segment        1.20
 set widening       [expr {3 * ($segment - 0.35)}]
 
-set width          [expr {14.40 + $widening}]
+# Room for the n-tap ring around the vdd well: its left strip needs the
+# PMOS rows 0.30 um further right, and its right strip needs the boosted
+# group 0.80 um further right, 1.27 um clear of the vdd well.
+set gate_shift     0.30
+set ring_shift     0.80
+
+set width          [expr {14.40 + $widening + $ring_shift}]
 set rail           0.48
 set track_width    0.20
 
@@ -33,23 +39,23 @@ set t2             1.50
 set t3             2.00
 
 # middle channel tracks, between the NMOS and PMOS rows
-set n_bottom       2.55
+set n_bottom       2.40
 set m1             [expr {$n_bottom + $n_finger + 0.30}]
 set m2             [expr {$m1 + 0.50}]
 set m3             [expr {$m2 + 0.50}]
 
-# PMOS rows and the vdd rail
-set p_bottom       [expr {$m3 - 0.35}]
+# PMOS rows and the vdd rail, with the ring's lower strip below them
+set p_bottom       [expr {$m3 - 0.20}]
 set f_bottom       [expr {$p_bottom + 0.10}]
 set boost_bottom   [expr {$m3 + 0.55}]
 set vdd_rail       [expr {$p_bottom + $p_finger + 0.75}]
 set height         [expr {$vdd_rail + $rail}]
 
 # risers
-set riser_gate     [expr {4.75 + $widening}]
-set riser_phase1   [expr {5.30 + $widening}]
-set riser_phase1_b [expr {5.80 + $widening}]
-set riser_vdd      [expr {13.80 + $widening}]
+set riser_gate     [expr {4.75 + $widening + $ring_shift}]
+set riser_phase1   [expr {5.30 + $widening + $ring_shift}]
+set riser_phase1_b [expr {5.80 + $widening + $ring_shift}]
+set riser_vdd      [expr {13.80 + $widening + $ring_shift}]
 
 # ---------------------------------------------------------------------------
 # Local shapes
@@ -115,7 +121,7 @@ draw::rect metal1 0 $vdd_rail $width $height
 # NMOS row A: MN and the bottom-plate switch
 # ---------------------------------------------------------------------------
 
-set a [draw::row n 0.60 $n_bottom $n_finger [subst {
+set a [draw::row n [expr {0.60 + $gate_shift}] $n_bottom $n_finger [subst {
     in {0.15 dummy} {in $segment 2} {0.15 gate} {out $segment 2} {0.15 gate} {in $segment 2} {0.15 dummy}
     {in 0.50} {0.15 phase2 lvt} cb_bottom {0.15 dummy lvt} cb_bottom
 }]]
@@ -151,7 +157,7 @@ draw::hwire metal2 $t2 0 $x_phase2 $track_width
 # NMOS row B: reset and boost-drive pull-down
 # ---------------------------------------------------------------------------
 
-set b [draw::row n [expr {6.30 + $widening}] $n_bottom 1.50 {
+set b [draw::row n [expr {6.30 + $widening + $ring_shift}] $n_bottom 1.50 {
     vss {0.15 dummy} vss {0.15 phase2_b} cb_bottom {0.30 phase1} boost_drive {0.15 dummy} boost_drive
 }]
 set b_mid [expr {$n_bottom + 0.75}]
@@ -182,7 +188,7 @@ draw::hwire metal2 $t1 $riser_phase1 $x_phase1 $track_width
 # NMOS row C: cascode and its pull-down
 # ---------------------------------------------------------------------------
 
-set c [draw::row n [expr {9.20 + $widening}] $n_bottom 0.50 {
+set c [draw::row n [expr {9.20 + $widening + $ring_shift}] $n_bottom 0.50 {
     vss {0.15 dummy} vss {0.15 phase1_b} {cascode 0.50} {0.50 vdd lvt} gate
     {0.50 vdd lvt} {cascode 0.50} {0.15 dummy} cascode
 }]
@@ -223,7 +229,7 @@ draw::hwire metal2 $t1 $x_cascode_gate $riser_vdd $track_width
 # PMOS row E: MP, in the vdd well
 # ---------------------------------------------------------------------------
 
-set e [draw::row p 0.60 $p_bottom $p_finger [subst {
+set e [draw::row p [expr {0.60 + $gate_shift}] $p_bottom $p_finger [subst {
     in {0.15 dummy hvt} {in $segment 2} {0.15 phase1_b hvt} {out $segment 2} {0.15 phase1_b hvt} {in $segment 2} {0.15 dummy hvt} in
 }]]
 set e_top [expr {$p_bottom + $p_finger}]
@@ -265,7 +271,7 @@ draw::hwire metal2 $m1 [dict get $a d1] [dict get $a d3] $track_width
 # PMOS row F: boost-drive pull-up, in the vdd well
 # ---------------------------------------------------------------------------
 
-set f [draw::row p [expr {3.10 + $widening}] $f_bottom 0.42 {
+set f [draw::row p [expr {3.10 + $widening + $gate_shift}] $f_bottom 0.42 {
     vdd {0.15 dummy} vdd {0.15 phase1} boost_drive {0.15 dummy} boost_drive
 }]
 set f_top [expr {$f_bottom + 0.42}]
@@ -288,16 +294,38 @@ pad_to_metal2 $x_up $y_up
 draw::hwire metal2 $y_up $x_up $riser_phase1 $track_width
 
 # ---------------------------------------------------------------------------
-# Wells and vdd tap
+# vdd well and its n-tap ring
 # ---------------------------------------------------------------------------
 
-set well_right [expr {[dict get $f right] + 0.18}]
-draw::rect nwell 0.42 [expr {$p_bottom - 0.18}] $well_right $height
-draw::rect nsd    0.60 [expr {$vdd_rail + 0.05}] [expr {$well_right - 0.25}] [expr {$vdd_rail + 0.30}]
-draw::rect locali 0.60 [expr {$vdd_rail + 0.05}] [expr {$well_right - 0.25}] [expr {$vdd_rail + 0.30}]
-for {set x 0.85} {$x < $well_right - 0.45} {set x [expr {$x + 0.50}]} {
-    draw::rect nsc  [expr {$x - 0.085}] [expr {$vdd_rail + 0.09}] [expr {$x + 0.085}] [expr {$vdd_rail + 0.26}]
-    draw::rect mcon [expr {$x - 0.085}] [expr {$vdd_rail + 0.09}] [expr {$x + 0.085}] [expr {$vdd_rail + 0.26}]
+# The ring runs along the vdd rail, down both sides of the well and under
+# the PMOS rows, where it keeps 0.34 um of well clear of the NMOS row below.
+set strip          0.25
+set ring_left      [expr {0.60 + $gate_shift - 0.27 - $strip}]
+set ring_right     [expr {[dict get $f right] + 0.27 + $strip}]
+set ring_bottom    [expr {$a_top + 0.34 + 0.18}]
+set ring_top       [expr {$vdd_rail + 0.30}]
+
+draw::rect nwell [expr {$ring_left - 0.18}] [expr {$ring_bottom - 0.18}] [expr {$ring_right + 0.18}] $height
+
+foreach {x1 y1 x2 y2} [list     $ring_left                      [expr {$vdd_rail + 0.05}]        $ring_right                     $ring_top     $ring_left                      $ring_bottom                     $ring_right                     [expr {$ring_bottom + $strip}]     $ring_left                      $ring_bottom                     [expr {$ring_left + $strip}]   $ring_top     [expr {$ring_right - $strip}]   $ring_bottom                     $ring_right                     $ring_top] {
+    draw::rect nsd    $x1 $y1 $x2 $y2
+    draw::rect locali $x1 $y1 $x2 $y2
+}
+
+# contacts, on the rail strip down to metal1
+set rail_y [expr {$vdd_rail + 0.175}]
+for {set x [expr {$ring_left + 0.25}]} {$x < $ring_right - 0.20} {set x [expr {$x + 0.50}]} {
+    draw::rect nsc  [expr {$x - 0.085}] [expr {$rail_y - 0.085}] [expr {$x + 0.085}] [expr {$rail_y + 0.085}]
+    draw::rect mcon [expr {$x - 0.085}] [expr {$rail_y - 0.085}] [expr {$x + 0.085}] [expr {$rail_y + 0.085}]
+}
+set bottom_y [expr {$ring_bottom + $strip / 2.0}]
+for {set x [expr {$ring_left + 0.25}]} {$x < $ring_right - 0.20} {set x [expr {$x + 0.50}]} {
+    draw::rect nsc [expr {$x - 0.085}] [expr {$bottom_y - 0.085}] [expr {$x + 0.085}] [expr {$bottom_y + 0.085}]
+}
+foreach x [list [expr {$ring_left + $strip / 2.0}] [expr {$ring_right - $strip / 2.0}]] {
+    for {set y [expr {$ring_bottom + 0.75}]} {$y < $vdd_rail - 0.30} {set y [expr {$y + 0.50}]} {
+        draw::rect nsc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -331,7 +359,7 @@ draw::via1 $riser_phase1_b $lane_phase1_b
 # PMOS row G: C_B top-plate precharge, in the boosted well
 # ---------------------------------------------------------------------------
 
-set g [draw::row p [expr {6.50 + $widening}] $boost_bottom 0.42 {
+set g [draw::row p [expr {6.50 + $widening + $ring_shift}] $boost_bottom 0.42 {
     cb_top {0.15 dummy} cb_top {0.50 gate} vdd {0.50 gate} cb_top {0.15 dummy} cb_top
 }]
 set g_top [expr {$boost_bottom + 0.42}]
@@ -357,7 +385,7 @@ draw::vwire metal1 $x_precharge $g_mid $vdd_rail 0.23
 # PMOS row H: boost switch, in the boosted well
 # ---------------------------------------------------------------------------
 
-set h [draw::row p [expr {9.70 + $widening}] $boost_bottom 1.00 {
+set h [draw::row p [expr {9.70 + $widening + $ring_shift}] $boost_bottom 1.00 {
     gate {0.15 dummy} gate {0.15 boost_drive} cb_top {0.15 boost_drive} gate {0.15 dummy} gate
 }]
 set h_top [expr {$boost_bottom + 1.00}]
@@ -383,7 +411,7 @@ pad_to_metal2 $x_boost $m2
 set tap_bottom [expr {$h_top + 0.75}]
 set tap_top    [expr {$tap_bottom + 0.25}]
 set tap_y      [expr {($tap_bottom + $tap_top) / 2.0}]
-set boost_left  [expr {6.50 + $widening - 0.18}]
+set boost_left  [expr {6.50 + $widening + $ring_shift - 0.18}]
 set boost_right [expr {[dict get $h right] + 0.18}]
 draw::rect nwell $boost_left [expr {$boost_bottom - 0.18}] $boost_right [expr {$tap_top + 0.18}]
 draw::rect nsd    [expr {$boost_left + 0.18}] $tap_bottom [expr {$boost_right - 0.28}] $tap_top
@@ -436,7 +464,7 @@ draw::hwire metal2 $m3 $riser_gate $x $track_width
 # Bootstrap capacitor
 # ---------------------------------------------------------------------------
 
-set cap_left   [expr {6.90 + $widening}]
+set cap_left   [expr {6.90 + $widening + $ring_shift}]
 set cap_bottom 1.00
 set cap_width  7.25
 set cap_length 11.00
@@ -445,7 +473,7 @@ set cap_top    [expr {$cap_bottom + $cap_length}]
 
 # bottom plate, with a tongue to the cb_bottom track
 draw::rect metal3 [expr {$cap_left - 0.14}] [expr {$cap_bottom - 0.14}] [expr {$cap_right + 0.14}] [expr {$cap_top + 0.14}]
-set x_plate    [expr {5.55 + $widening}]
+set x_plate    [expr {5.55 + $widening + $ring_shift}]
 draw::rect metal3 [expr {$x_plate - 0.20}] [expr {$m1 - 0.25}] $cap_left [expr {$m1 + 0.25}]
 draw::hwire metal2 $m1 [dict get $b d2] $x_plate $track_width
 draw::via2 $x_plate $m1
@@ -456,7 +484,7 @@ draw::rect mimcc  [expr {$cap_left + 0.30}] [expr {$cap_bottom + 0.30}] [expr {$
 draw::rect metal4 $cap_left $cap_bottom $cap_right $cap_top
 
 # top plate down to the cb_top tap, through a metal3 island clear of the plate
-set x_island   [expr {4.90 + $widening}]
+set x_island   [expr {4.90 + $widening + $ring_shift}]
 set y_island [expr {$tap_y + 0.40}]
 draw::rect metal4 [expr {$x_island - 0.25}] [expr {$y_island - 0.25}] $cap_left [expr {$y_island + 0.25}]
 draw::rect metal3 [expr {$x_island - 0.30}] [expr {$y_island - 0.30}] [expr {$x_island + 0.30}] [expr {$y_island + 0.30}]

@@ -52,7 +52,9 @@ The first sizes of issue 2 were Wn = 3 um and Wp = 8 um with a pfet_01v8 and C_B
 
 ## 5. Layout
 
-The cell is drawn on a 16.95 by 12.73 um frame, and the sign-off gives its bounding box as 216.9 um2. The vss rail with its substrate tap runs along the bottom edge and the vdd rail with the n-tap of the vdd well along the top. The NMOS rows sit above the vss rail, with gate contacts and three metal2 tracks below them. The PMOS transmission gate and the boost drive pull-up share the vdd well on the left. XPRE and XBOOST sit in their own n-well on C_B's top plate, 1.27 um or more from the vdd well, with their own n-tap on cb_top. C_B lies over the right-hand rows and the tracks below them, with its met3 bottom plate above the devices and its top plate brought down through a met3 island 1.34 um clear of the capacitor.
+The cell is drawn on a 17.75 by 12.73 um frame, and the sign-off gives its bounding box as 227.1 um2. The vss rail with its substrate tap runs along the bottom edge and the vdd rail along the top. The NMOS rows sit above the vss rail, with gate contacts and three metal2 tracks below them. The PMOS transmission gate and the boost drive pull-up share the vdd well on the left. XPRE and XBOOST sit in their own n-well on C_B's top plate, 1.27 um or more from the vdd well, with their own n-tap on cb_top.
+
+The vdd well is closed by an n-tap ring 0.25 um wide in local interconnect. Its top strip lies under the vdd rail and is contacted to it, and its side strips and its lower strip run 0.27 um from the PMOS diffusion, so that the ring surrounds both PMOS rows of the well. The lower strip lies between the NMOS rows and the PMOS rows, with 0.34 um of clearance from the well to the NMOS diffusion. The boosted well stays outside the ring. The room for the ring came from lowering the NMOS rows by 0.15 um, moving the transmission gate 0.30 um to the right and the boosted group 0.80 um to the right. C_B lies over the right-hand rows and the tracks below them, with its met3 bottom plate above the devices and its top plate brought down through a met3 island 1.34 um clear of the capacitor.
 
 The source and drain segments of the transmission gate are drawn 1.2 um long with two contact columns, where the minimum would be 0.35 um with one. The long segments keep the in and out columns apart, and the second contact column halves the contact resistance, which Magic's technology file sets at 185 ohm per contact on n+ and 585 ohm on p+.
 

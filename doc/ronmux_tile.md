@@ -34,11 +34,11 @@ The select driver ronmux_seldrv sits at the bottom left. Each row above it holds
 
 Ten metal3 lines 0.40 um wide run up the column over the decoder slices at a pitch of 0.80 um, from x = 0.80 um: s0, s0_b, s1, s1_b, s2, s2_b, s3, s3_b, en_b and vdd. Each address input of a slice is a metal2 stub across all ten lines, and the tiler drops one via2 where it crosses its line. An input is strapped to the true line where the channel's bit is 1 and to the complement where it is 0. A bit that the block does not use has its select input tied to vss at the driver, and the slice's input is strapped to that bit's complement line, which is then high. A direct strap to vdd was not used, since two unused bits strapped to the one vdd line put their via2 pads 0.12 um apart, under the 0.14 um metal2 spacing.
 
-Each input comes in on metal4 from the left edge over its slice and drops through via3 and via2 onto the metal2 bridge of the switch's two in columns. The out bus is a metal3 line over the switch column, joined to each switch's out column through via1 and via2 2.65 um above the in bridge. The four phase lanes run on metal2 across the left guard strip at 1.50, 2.00, 2.90 and 3.60 um. The rails are bridged across the left strip in metal1, the vdd rails are joined by the vdd line, and the vss rails by a metal2 strap over the right guard strips.
+Each input comes in on metal4 from the left edge over its slice and drops through via3 and via2 onto the metal2 bridge of the switch's two in columns. The out bus is a metal3 line over the switch column, joined to each switch's out column through via1 and via2 2.80 um above the in bridge. The four phase lanes run on metal2 across the left guard strip at 1.50, 2.00, 2.90 and 3.60 um. The rails are bridged across the left strip in metal1, the vdd rails are joined by the vdd line, and the vss rails by a metal2 strap over the right guard strips.
 
 ## 4. Guard ring
 
-ronmux_guard is a p-tap strip 0.48 um wide and 13.33 um high, with local interconnect over its length and a contact to metal1 only in the band of the vss rail, since the vdd rails cross it in metal1. Each switch is ringed by its own vss rail tap below, a strip on either side and the next row's vss rail tap or the ring top above. The ring separates the switches from the decoder slices. The n-tap ring around the vdd n-wells that the architecture asks for is not drawn: each vdd well is tapped along its rail only, and the item stands in the pending list. ronmux_guard holds no device, and LVS refuses a schematic without one, so the strip is judged only inside the blocks.
+ronmux_guard is a p-tap strip 0.48 um wide and 13.33 um high, with local interconnect over its length and a contact to metal1 only in the band of the vss rail, since the vdd rails cross it in metal1. Each switch is ringed by its own vss rail tap below, a strip on either side and the next row's vss rail tap or the ring top above. The ring separates the switches from the decoder slices. The n-tap ring tied to vdd around the vdd n-well is part of each switch leaf, since the well lies wholly inside it, and is described in the switch's design note, section 5. The boosted wells stay outside it. ronmux_guard holds no device, and LVS refuses a schematic without one, so the strip is judged only inside the blocks.
 
 ## 5. Checks
 
@@ -72,4 +72,11 @@ Both stress rows fail inside the decoder slice, never in a switch device. The he
 
 ## 7. Faults
 
-The fault output_open leaves out the via2 of channel 3's out tap, and signoff run catches it by lvs. The fault quarter_width, which cuts the NMOS of one channel, is not built, as the pending list says.
+The faults of the block are planted by patches under tests/faults and are listed in the following table with the check that must catch them.
+
+| fault | change | must fail |
+|---|---|---|
+| output_open | the via2 of channel 3's out tap left out | lvs |
+| quarter_width | channel 3 takes a copy of the switch, ronmux_sw_quarter, whose MN fingers are cut to 0.5 um, 1.0 um of gate against 4.0 um, in layout and schematic | spec:ron_max |
+
+The quarter-width copy is made by the patch in the leaf script, which erases the upper three quarters of MN's fingers after the leaf is saved and saves the result under the new name, and in the netlist writer, which adds the copy of the leaf's schematic with XMN at w=1. The copy passes drc and lvs, so only the on-resistance can catch it. In a `signoff run signoff/ronmux8.toml --only faults` of the working tree on the leaf with its n-tap ring, the fault gave ron_max 2216 ohm at ss_1v62_125, and 9 of the 10 corners were past the 1000 ohm limit. The tenth, ff_1v98_m40, read 785 ohm, and tt read 1252 ohm.
