@@ -5,7 +5,7 @@
 ROOT    := $(CURDIR)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := ronmux_sw ronmux_guard ronmux_dec ronmux_seldrv
+CELLS   := ronmux_sw ronmux_guard ronmux_dec ronmux_seldrv ronmux_decap
 BLOCKS  := 4 8 16
 
 GDS       := $(patsubst %,build/gds/%.gds,$(CELLS))

@@ -57,6 +57,7 @@ lassign [leaf_size ronmux_dec]    dec_width dec_height
 lassign [leaf_size ronmux_seldrv] select_width select_height
 lassign [leaf_size ronmux_sw]     switch_width switch_height
 lassign [leaf_size ronmux_guard]  guard_width guard_height
+lassign [leaf_size ronmux_decap]  decap_width decap_height
 if {abs($dec_height - $switch_height) > 1e-6} {
     error "ronmux_dec is $dec_height um high, ronmux_sw $switch_height um"
 }
@@ -145,6 +146,25 @@ for {set x [expr {$guard_left + 0.25}]} {$x < $ring_right - 0.20} {set x [expr {
     draw::rect psc [expr {$x - 0.085}] [expr {$column_top + 0.155}] [expr {$x + 0.085}] \
         [expr {$column_top + 0.325}]
 }
+
+# ---------------------------------------------------------------------------
+# vref decoupling
+# ---------------------------------------------------------------------------
+
+# The array sits above the ring top, flush with the block's right edge, so
+# that its vss join meets the strap over the right guard strips. vref runs
+# out to the left edge on metal1.
+set decap_x [expr {$ring_right - $decap_width}]
+set decap_y [expr {$column_top + $guard_width + $gap}]
+place ronmux_decap $decap_x $decap_y
+
+lassign [label_centre ronmux_decap vref] vref_x vref_y
+set vref_y [expr {$decap_y + $vref_y}]
+draw::hwire metal1 $vref_y 0 [expr {$decap_x + $vref_x}] 0.34
+
+set decap_vss [expr {$decap_y + [lindex [label_centre ronmux_decap vss] 1]}]
+draw::vwire metal2 $strap_x [expr {$column_top + $guard_width / 2.0}] $decap_vss $lane_width
+draw::via1 $strap_x $decap_vss
 
 # ---------------------------------------------------------------------------
 # Rows: rails, phase lanes, straps, in and out
@@ -238,7 +258,8 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     lappend port_places sel$bit metal2 [list 0.10 [dict get $select_inputs sel$bit]]
 }
 lappend port_places \
-    en  metal2 [list 0.10 [dict get $select_inputs en]] \
+    en   metal2 [list 0.10 [dict get $select_inputs en]] \
+    vref metal1 [list 0.25 $vref_y] \
     vdd metal3 [list [line_x vdd] [expr {$line_top - 0.30}]] \
     vss metal2 [list $strap_x [expr {$column_top - 0.30}]]
 draw::ports $port_places

@@ -27,7 +27,7 @@ proc ::blocknet::ports {channels} {
     for {set bit 0} {$bit < $count} {incr bit} {
         lappend ports sel$bit
     }
-    lappend ports en vdd vss
+    lappend ports en vref vdd vss
     return $ports
 }
 
@@ -56,8 +56,8 @@ proc ::blocknet::text {channels} {
         "* [string repeat - 75]" \
         "" \
         "* Written by ronmux/blocknet.tcl from the channel count; regenerate with" \
-        "* make netlists rather than editing. The sampling capacitor and the vref" \
-        "* decoupling are not built yet, so top and vref are not ports." \
+        "* make netlists rather than editing. The sampling capacitor is not built" \
+        "* yet, so top is not a port." \
         "" \
         ".subckt $name [join [ports $channels]]" \
         "" \
@@ -83,6 +83,7 @@ proc ::blocknet::text {channels} {
             "Xdecoder$k [join $address] en_b [join $phases] vdd vss ronmux_dec" \
             "Xswitch$k in$k out [join $phases] vdd vss ronmux_sw"
     }
+    lappend lines "" "* vref decoupling" "Xdecap vref vss ronmux_decap"
     lappend lines "" ".ends $name"
     return "[join $lines \n]\n"
 }

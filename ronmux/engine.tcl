@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 foreach step {spec kit netlist ngspice pool gatecurve tables chargeshare sizing
-              agreement capacitor sizes match report} {
+              agreement capacitor decap sizes match report} {
     source [file join [file dirname [file normalize [info script]]] $step.tcl]
 }
 unset step
@@ -126,9 +126,25 @@ proc ::engine::size {spec_path args} {
     set capacity [dict create unit $unit units [dict get $spec mim_units] \
         array_model [expr {[dict get $spec mim_units] * [dict get $unit c_model]}]]
 
+    # decoupling: one finger at every corner, its value at the typical one
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [::decap::deck [file join $runs [dict get $corner name] decap] $corner]
+    }
+    set thresholds {}
+    foreach corner $corners lines [::pool::run $jobs] {
+        lassign [::decap::read $lines] value threshold
+        if {$corner eq $typical} {
+            set unit_value $value
+        }
+        lappend thresholds [list [dict get $corner name] $threshold]
+    }
+    set floor [::decap::vref_floor $thresholds]
+    set decap [::decap::pairs [dict get $spec decap] $unit_value $floor]
+
     # results
     set result [dict create name $name spec $spec target $target chosen $chosen hand $hand \
-        tables $tables predicted $predicted agreement $agreement capacitors $capacity \
+        tables $tables predicted $predicted agreement $agreement capacitors $capacity decap $decap floor $floor \
         inputs $inputs corners $corners]
     set pairs [::report::pairs $result]
     ::sizes::write [file join $build sizing $name.sizes] "sizes of $name" $pairs

@@ -15,8 +15,10 @@ namespace eval ::match {
 }
 
 # Model, w and l of each named device of the cell, as a dict by name.
-proc ::match::read_devices {path} {
-    variable cell
+proc ::match::read_devices {path {cell ""}} {
+    if {$cell eq ""} {
+        set cell $::match::cell
+    }
     set found  [dict create]
     set inside 0
     foreach card [::netlist::cards $path] {
@@ -94,6 +96,64 @@ proc ::match::differences {schematic sizes} {
                 lappend lines "$where: $name has $parameter=$value, the sizes give $wanted"
             }
         }
+    }
+    return $lines
+}
+
+# ---------------------------------------------------------------------------
+# Decoupling array
+# ---------------------------------------------------------------------------
+
+# Differences between the decoupling schematic and the sizes: every device
+# an nfet_01v8 of the sized finger, and the fingers adding up to the count.
+proc ::match::decap_differences {schematic sizes} {
+    variable slack
+    foreach key {decap_fingers decap_finger_w_um decap_finger_l_um} {
+        if {![dict exists $sizes $key]} {
+            error "the sizes hold no $key"
+        }
+    }
+    set found [read_devices $schematic ronmux_decap]
+    set lines {}
+    if {![dict size $found]} {
+        return [list "$schematic has no device in ronmux_decap"]
+    }
+    set total 0
+    dict for {name device} $found {
+        set where "$schematic:[dict get $device number]"
+        if {[dict get $device model] ne "sky130_fd_pr__nfet_01v8"} {
+            lappend lines "$where: $name is [dict get $device model], the array is of sky130_fd_pr__nfet_01v8"
+            continue
+        }
+        set numbers 1
+        foreach parameter {w l nf m} {
+            if {![string is double -strict [dict get $device $parameter]]} {
+                lappend lines "$where: $name has no number for $parameter"
+                set numbers 0
+            }
+        }
+        if {!$numbers} {
+            continue
+        }
+        set nf [dict get $device nf]
+        if {$nf < 1 || $nf != round($nf)} {
+            lappend lines "$where: $name has nf=$nf"
+            continue
+        }
+        if {[dict get $device m] != 1} {
+            lappend lines "$where: $name has m=[dict get $device m], where each row is its own device"
+        }
+        set finger [expr {double([dict get $device w]) / $nf}]
+        if {abs($finger - [dict get $sizes decap_finger_w_um]) > $slack} {
+            lappend lines "$where: $name has fingers of $finger um, the sizes give [dict get $sizes decap_finger_w_um]"
+        }
+        if {abs([dict get $device l] - [dict get $sizes decap_finger_l_um]) > $slack} {
+            lappend lines "$where: $name has l=[dict get $device l], the sizes give [dict get $sizes decap_finger_l_um]"
+        }
+        incr total [expr {int(round($nf))}]
+    }
+    if {$total != [dict get $sizes decap_fingers]} {
+        lappend lines "$schematic holds $total fingers in ronmux_decap, the sizes give [dict get $sizes decap_fingers]"
     }
     return $lines
 }

@@ -34,7 +34,8 @@ proc ::report::pairs {result} {
         mim_side_um          [format %.2f [dict get $unit side]] \
         mim_unit_formula_ff  [format %.2f [expr {[dict get $unit c_formula] * 1e15}]] \
         mim_unit_model_ff    [format %.2f [expr {[dict get $unit c_model] * 1e15}]] \
-        mim_array_model_ff   [format %.1f [expr {[dict get $result capacitors array_model] * 1e15}]]]
+        mim_array_model_ff   [format %.1f [expr {[dict get $result capacitors array_model] * 1e15}]] \
+        {*}[dict get $result decap]]
 }
 
 proc ::report::write_agreement {path rows} {
@@ -137,7 +138,23 @@ proc ::report::write {path result} {
          which gives %.2f fF by the area and perimeter formula and %.2f fF by the kit's model, %.1f fF\
          for the array." [expr {[dict get $spec c_sample] * 1e12}] [dict get $result capacitors units] \
          [dict get $unit side] [expr {[dict get $unit c_formula] * 1e15}] \
-         [expr {[dict get $unit c_model] * 1e15}] [expr {[dict get $result capacitors array_model] * 1e15}]]]
+         [expr {[dict get $unit c_model] * 1e15}] [expr {[dict get $result capacitors array_model] * 1e15}]] \
+        "" \
+        "## 7. vref decoupling" \
+        "" \
+        [format "The vref decoupling of %g pF is made of nfet_01v8 inversion capacitors. One finger of %g by\
+         %g um measured %.2f fF at %g V of gate bias in an AC run at %s, %.3f fF/um2, so the array takes\
+         %d fingers in %d rows, %.4f pF." [expr {[dict get $spec decap] * 1e12}] \
+         [dict get $result decap decap_finger_w_um] [dict get $result decap decap_finger_l_um] \
+         [dict get $result decap decap_finger_ff] [dict get $result decap decap_bias_v] [dict get $hand corner] \
+         [dict get $result decap decap_ff_per_um2] [dict get $result decap decap_fingers] \
+         [dict get $result decap decap_rows] [dict get $result decap decap_array_pf]] \
+        "" \
+        [format "The finger's threshold was read in an operating point at every corner. The highest,\
+         %.4f V at %s, with the %g V margin of the moscap_bias row and rounded up to %g V, sets the bottom\
+         of vref's range at %s V." [dict get $result decap vref_min_vth_v] \
+         [lindex [dict get $result floor] 1] $::decap::margin $::decap::step \
+         [dict get $result decap vref_min_v]]]
 
     file mkdir [file dirname $path]
     set channel [open $path w]
