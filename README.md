@@ -4,7 +4,7 @@
 
 ronmux8 is an 8:1 analog input multiplexer for SKY130 ADC front ends. It connects one of eight inputs from 0.1 to 1.7 V to the bottom plate of its own 1 pF MIM sampling capacitor, on a supply of 1.62 to 1.98 V. Each channel is a complementary transmission gate whose NMOS gate is bootstrapped, and it closes in two phases to limit the stress on its devices at turn-on. The specification is the locked limits file signoff/ronmux8.limits.toml.
 
-The project is written in Tcl, as tclsh scripts, ngspice control scripts and Magic Tcl. The sizing engine bin/ronmux reads a spec file, specs/ronmux8.spec for the 8:1 block, and sizes the transmission gate and the sampling capacitor from ngspice runs of the drawn switch (the document ronmux sizing engine). The leaf cells ronmux_sw (channel switch), ronmux_dec (decoder slice), ronmux_seldrv (select driver) and ronmux_guard (guard strip) are drawn shape by shape, and layout/tile.tcl tiles them into ronmux4, ronmux8 and ronmux16 with their netlists (the documents ronmux block tiling and ronmux_dec decoder slice). The sampling capacitor and the reference decoupling are not drawn yet, so the blocks have no top or vref port.
+The project is written in Tcl, as tclsh scripts, ngspice control scripts and Magic Tcl. The sizing engine bin/ronmux reads a spec file, specs/ronmux8.spec for the 8:1 block, and sizes the transmission gate, the sampling capacitor and the vref decoupling from ngspice runs of the drawn switch and of single devices (the document ronmux sizing engine). The leaf cells ronmux_sw (channel switch), ronmux_dec (decoder slice), ronmux_seldrv (select driver), ronmux_guard (guard strip) and ronmux_decap (vref decoupling) are drawn shape by shape, and layout/tile.tcl tiles them into ronmux4, ronmux8 and ronmux16 with their netlists (the documents ronmux block tiling, ronmux_dec decoder slice and ronmux_decap vref decoupling). The sampling capacitor is not drawn yet, so the blocks have no top port.
 
 ## 2. Set-up
 

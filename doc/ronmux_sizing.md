@@ -2,7 +2,7 @@
 
 ## 1. Function
 
-The sizing engine turns a spec file into the device sizes of the ronmux channel switch and of the sampling capacitor. It reads the gate drive of the drawn switch from a transient of its extraction at every corner, measures the conductance of one finger of each transmission gate device along that drive, and picks the finger counts of least gate area that keep the predicted on-resistance below ron_max less the extraction margin. It is the engine of the architecture, section 3, with the fixes R5 and R6 of the design review. It is written in Tcl and runs ngspice in batch.
+The sizing engine turns a spec file into the device sizes of the ronmux channel switch, the sampling capacitor and the vref decoupling. It reads the gate drive of the drawn switch from a transient of its extraction at every corner, measures the conductance of one finger of each transmission gate device along that drive, and picks the finger counts of least gate area that keep the predicted on-resistance below ron_max less the extraction margin. It is the engine of the architecture, section 3, with the fixes R5 and R6 of the design review. It is written in Tcl and runs ngspice in batch.
 
 ## 2. Commands
 
@@ -10,8 +10,8 @@ The engine is run through bin/ronmux. Each sub-command prints `name = number` li
 
 | command | result |
 |---|---|
-| `ronmux size specs/ronmux8.spec` | finger counts, predicted on-resistance, hand point, agreement and MIM unit; ronmux8.sizes, ronmux8.md, ronmux8.agreement and build/tables/CORNER.ron |
-| `ronmux check build/sizing/ronmux8.sizes` | status 0 only if cells/ronmux_sw.spice has the transmission gate at those sizes |
+| `ronmux size specs/ronmux8.spec` | finger counts, predicted on-resistance, hand point, agreement, MIM unit, decoupling fingers and the bottom of vref's range; ronmux8.sizes, ronmux8.md, ronmux8.agreement and build/tables/CORNER.ron |
+| `ronmux check build/sizing/ronmux8.sizes` | status 0 only if cells/ronmux_sw.spice has the transmission gate at those sizes and cells/ronmux_decap.spice the decoupling fingers |
 | `ronmux mim --c 1e-12` | side of a square cap_mim_m3_1 of that capacitance, mim.sizes and mim.md |
 | `ronmux bottom --w 24.36 --l 22.60 --over substrate` | bottom-plate parasitic of a met3 plate over the substrate or over a met2 shield, bottom.sizes and bottom.md |
 
@@ -64,6 +64,10 @@ The sized gate is swept once more at every corner and input, each device written
 
 A MIM square follows C = Ca * A + Cp * P with Ca = 2.0 fF/um2 and Cp = 0.19 fF/um on the side shrunk by 25 nm (Capacitors and Inductors, section 26.2). The side is rounded to 0.01 um. The kit's ngspice model of cap_mim_m3_1 uses the same law with the same shrink at the five process corners, so both values are given. A bottom plate's parasitic is c_area * A + c_edge * P, with the coefficients read from the extract section of Magic's technology file for the kit: the metal3 area and perimeter terms over the substrate, and the metal3 over metal2 overlap and side-overlap terms over a shield.
 
+### 4.6 vref decoupling
+
+One nfet_01v8 finger of 5.0 by 4.3 um, gate on a source and drain, source and body at 0 V, is run at every corner. An operating point gives its threshold, and an AC run at 1 MHz with its gate at 1.8 V gives its capacitance from the gate current. The value at the typical corner sets the least whole number of fingers that holds the spec file's decap. The highest threshold of all corners plus the 0.5 V of the moscap_bias row, rounded up to 10 mV, is the bottom of vref's range, which the moscap bench reads from the sizes file.
+
 ## 5. Results for ronmux8
 
 The figures below were measured by the sizing run of specs/ronmux8.spec named in section 7, on two cores. They are given in the following table.
@@ -83,6 +87,8 @@ The figures below were measured by the sizing run of specs/ronmux8.spec named in
 | 24.36 x 22.60 um plate over the substrate | 10.66 fF |
 
 The phase1 and phase1_b lanes that the tiler needs were added to the leaf after that run. The CI run of commit e05b3e4, on the leaf with the lanes, gave the same sizes, a worst prediction of 611.3 ohm at the same point, a hand point of 2.4682 V (ratio 0.9431) and a largest difference of 1.96 %.
+
+The decoupling step was added later. Its run inside `make sizing` of the working tree on commit 3750d8f gave one finger 170.30 fF at 1.8 V (7.921 fF/um2), 24 fingers for 4 pF (4.087 pF by the model), and a highest threshold of 0.6329 V at fs_1v62_m40, so the bottom of vref's range is 1.14 V. The same run, on the leaf with its n-tap ring, gave the transmission gate sizes above, a worst prediction of 611.8 ohm and a hand point ratio of 0.9430.
 
 The least counts meet the target, so the drawn switch is at the engine's sizes and `ronmux check` passes. The extracted leaf reads 648 ohm at the same corner in its own ron bench, about 40 ohm above the prediction, which is the wiring and contact resistance that the margin is kept for.
 
