@@ -5,22 +5,26 @@
 ROOT    := $(CURDIR)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS   := ronmux_sw ronmux_guard ronmux_dec ronmux_seldrv ronmux_decap
+CELLS   := ronmux_sw ronmux_guard ronmux_dec ronmux_seldrv ronmux_decap ronmux_mim ronmux_cap
 BLOCKS  := 4 8 16
 
 GDS       := $(patsubst %,build/gds/%.gds,$(CELLS))
 BLOCK_GDS := $(patsubst %,build/gds/ronmux%.gds,$(BLOCKS))
 
+# cells with a MIM device, whose extraction is discounted
+MIM_CELLS  := ronmux_sw ronmux_mim ronmux_cap ronmux8
+DISCOUNTED := $(patsubst %,build/extracted/%.discounted.spice,$(MIM_CELLS))
+
 SPEC   := specs/ronmux8.spec
 SIZES  := build/sizing/$(basename $(notdir $(SPEC))).sizes
 ENGINE := bin/ronmux $(wildcard ronmux/*.tcl)
 
-.PHONY: all layout blocks netlists sizing test tcltest signoff pairs pmos slice clean
+.PHONY: all layout blocks netlists discount sizing test tcltest signoff pairs pmos slice clean
 
 # A sizing run that stops half-way leaves no sizes behind.
 .DELETE_ON_ERROR:
 
-all: sizing blocks
+all: sizing blocks discount
 
 layout: $(GDS)
 
@@ -39,19 +43,46 @@ $(BLOCK_GDS): build/gds/ronmux%.gds: $(GDS) layout/tile.tcl layout/draw.tcl ronm
 	@test -s $@ || { echo "no $@ written; see build/mag/ronmux$*.log"; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Extraction and its discount
+# ---------------------------------------------------------------------------
+
+# Magic counts the field of every MIM device a second time as metal4 over
+# metal3 overlap. The discount removes it, and every bench and the sizing
+# engine read the discounted netlist.
+discount: $(DISCOUNTED)
+
+EXTRACT := signoff extract -D sw_netlist= -D mim_netlist= -D cap_netlist= -D block_netlist= signoff/ronmux8.toml
+
+build/extracted/ronmux_sw.spice: build/gds/ronmux_sw.gds cells/ronmux_sw.spice
+	$(EXTRACT) ronmux_sw
+
+build/extracted/ronmux_mim.spice: build/gds/ronmux_mim.gds cells/ronmux_mim.spice
+	$(EXTRACT) ronmux_mim
+
+build/extracted/ronmux_cap.spice: build/gds/ronmux_cap.gds cells/ronmux_cap.spice cells/ronmux_mim.spice
+	$(EXTRACT) ronmux_cap
+
+build/extracted/ronmux8.spice: build/gds/ronmux8.gds $(wildcard cells/*.spice)
+	$(EXTRACT) ronmux8
+
+build/extracted/%.discounted.spice: build/extracted/%.spice bin/discount ronmux/discount.tcl ronmux/capacitor.tcl
+	bin/discount $< $@ build/extracted/$*.discount.md
+
+# ---------------------------------------------------------------------------
 # Sizing engine
 # ---------------------------------------------------------------------------
 
-# The engine reads the gate drive of the drawn switch from its extraction.
-build/extracted/ronmux_sw.spice: build/gds/ronmux_sw.gds cells/ronmux_sw.spice
-	signoff extract signoff/ronmux8.toml ronmux_sw
-
-$(SIZES): $(SPEC) build/extracted/ronmux_sw.spice $(ENGINE)
+# The engine reads the gate drive of the drawn switch from its discounted
+# extraction.
+$(SIZES): $(SPEC) build/extracted/ronmux_sw.discounted.spice $(ENGINE)
 	bin/ronmux size $(SPEC)
 
 # The build stops here if the drawn schematic is not at the engine's sizes.
 sizing: $(SIZES)
 	bin/ronmux check $(SIZES)
+
+# The capacitor array is tiled from the unit's view in the run folder.
+build/gds/ronmux_cap.gds: build/gds/ronmux_mim.gds
 
 build/gds/%.gds: layout/cells/%.tcl layout/draw.tcl layout/build.tcl
 	@mkdir -p build/mag build/gds
@@ -64,7 +95,7 @@ tcltest: sizing blocks
 	tclsh tests/all.tcl
 
 # The 4:1 and 16:1 tilings are held to drc and lvs until their release.
-signoff: layout blocks
+signoff: layout blocks discount
 	signoff run signoff/ronmux_tiles.toml --only drc,lvs
 	signoff run signoff/ronmux8.toml
 

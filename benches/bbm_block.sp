@@ -24,6 +24,7 @@
 Vdd   vdd  0  {vdd}
 Vss   vss  0  0
 Vref  vref 0  {vdd}
+Vtop  top  0  0.9
 
 * en low first, so that every C_B is charged
 Ven   en   0  pwl(0 0  {bbm_enable} 0  {bbm_enable+100p} {vdd})

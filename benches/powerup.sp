@@ -58,6 +58,7 @@ ronmux8 channel 3 selected from power-up, before and after its first off phase
 Vdd   vdd  0 pwl(0 0  {t_rise} {vdd})
 Vss   vss  0 0
 Vref  vref 0 pwl(0 0  {t_rise} {vdd})
+Vtop  top  0 0.9
 
 * en high from power-up, then low for t_reset at t_off
 Ven   en   0 pwl(0 0  {t_rise} {vdd}  {t_off} {vdd}  {t_off+t_edge} 0  {t_on} 0  {t_on+t_edge} {vdd})
@@ -97,8 +98,8 @@ Vin7  in7  0 pwl(0 0  {t_rise} {v_idle})
 * through a megohm. So two copies of the block share every input and see the
 * same creep, one with out held dv below in3 and one dv above, and the
 * difference of their out currents is the channel's alone.
-Xminus in0 in1 in2 in3 in4 in5 in6 in7 out_minus sel0 sel1 sel2 en vref vdd vss ronmux8
-Xplus  in0 in1 in2 in3 in4 in5 in6 in7 out_plus  sel0 sel1 sel2 en vref vdd vss ronmux8
+Xminus in0 in1 in2 in3 in4 in5 in6 in7 out_minus top sel0 sel1 sel2 en vref vdd vss ronmux8
+Xplus  in0 in1 in2 in3 in4 in5 in6 in7 out_plus  top sel0 sel1 sel2 en vref vdd vss ronmux8
 
 Ebase  base      0    in3 0 1
 Vminus out_minus base {-dv}

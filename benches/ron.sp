@@ -64,6 +64,9 @@ Vdd  vdd  0 {vdd}
 Vss  vss  0 0
 Vref vref 0 {vdd}
 
+* top plate held as the ADC holds it
+Vtop top  0 0.9
+
 * ---------------------------------------------------------------------------
 * Enable and address
 * ---------------------------------------------------------------------------
@@ -119,7 +122,7 @@ Xin7 in7 ron_input delay={7*period}
 * Block and load
 * ---------------------------------------------------------------------------
 
-Xdut in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vref vdd vss ronmux8
+Xdut in0 in1 in2 in3 in4 in5 in6 in7 out top sel0 sel1 sel2 en vref vdd vss ronmux8
 
 * sampling capacitor, not drawn yet
 Cout out vss 1.1p

@@ -38,6 +38,7 @@
 Vdd    vdd   0  pwl(0 0  10n {vdd})
 Vss    vss   0  0
 Vref   vref  0  pwl(0 0  10n {vdd})
+Vtop   top   0  0.9
 
 * enable, high from power-up
 Ven    en    0  pwl(0 0  10n {vdd}  40n {vdd}  40.1n 0  60n 0  60.1n {vdd}

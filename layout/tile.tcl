@@ -58,6 +58,7 @@ lassign [leaf_size ronmux_seldrv] select_width select_height
 lassign [leaf_size ronmux_sw]     switch_width switch_height
 lassign [leaf_size ronmux_guard]  guard_width guard_height
 lassign [leaf_size ronmux_decap]  decap_width decap_height
+lassign [leaf_size ronmux_cap]    cap_width cap_height
 if {abs($dec_height - $switch_height) > 1e-6} {
     error "ronmux_dec is $dec_height um high, ronmux_sw $switch_height um"
 }
@@ -167,6 +168,28 @@ draw::vwire metal2 $strap_x [expr {$column_top + $guard_width / 2.0}] $decap_vss
 draw::via1 $strap_x $decap_vss
 
 # ---------------------------------------------------------------------------
+# Sampling capacitor
+# ---------------------------------------------------------------------------
+
+# The array sits over the decoupling, its bottom-plate tab straight above
+# the out bus, which runs up to meet it. The vss strap runs on up the right
+# edge and meets the array's met2 shield in metal2.
+set out_bus_x [expr {$switch_x + $out_x}]
+lassign [label_centre ronmux_cap bottom] tab_x tab_y
+set cap_x [expr {$out_bus_x - $tab_x}]
+set cap_y [expr {$decap_y + 0.80}]
+place ronmux_cap $cap_x $cap_y
+set tab_end [expr {$cap_y + $tab_y - 0.10}]
+
+lassign [label_centre ronmux_cap top] top_x top_y
+set top_x [expr {$cap_x + $top_x}]
+set top_y [expr {$cap_y + $top_y}]
+
+set shield_y [expr {$cap_y + $cap_height / 2.0}]
+draw::vwire metal2 $strap_x $decap_vss $shield_y $lane_width
+draw::hwire metal2 $shield_y [expr {$cap_x + $cap_width - 0.50}] $strap_x 1.00
+
+# ---------------------------------------------------------------------------
 # Rows: rails, phase lanes, straps, in and out
 # ---------------------------------------------------------------------------
 
@@ -221,7 +244,7 @@ draw::vwire metal3 [line_x vdd] $select_vdd $line_top $line_width
 draw::via1 [line_x vdd] $select_vdd
 draw::via2 [line_x vdd] $select_vdd
 
-draw::vwire metal3 [expr {$switch_x + $out_x}] $row_base $line_top $line_width
+draw::vwire metal3 [expr {$switch_x + $out_x}] $row_base $tab_end $line_width
 
 # vss strap on metal2 over the right guard strips, down to the select driver
 draw::vwire metal2 $strap_x [expr {$rail / 2.0}] [expr {$column_top + $guard_width}] $lane_width
@@ -253,7 +276,9 @@ set port_places {}
 for {set k 0} {$k < $channels} {incr k} {
     lappend port_places in$k metal4 [list 0.25 [expr {$row_base + $k * $pitch + $io_y}]]
 }
-lappend port_places out metal3 [list [expr {$switch_x + $out_x}] [expr {$line_top - 0.30}]]
+lappend port_places \
+    out metal3 [list [expr {$switch_x + $out_x}] [expr {$line_top - 0.30}]] \
+    top metal4 [list $top_x $top_y]
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend port_places sel$bit metal2 [list 0.10 [dict get $select_inputs sel$bit]]
 }

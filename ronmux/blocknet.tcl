@@ -23,7 +23,7 @@ proc ::blocknet::ports {channels} {
     for {set k 0} {$k < $channels} {incr k} {
         lappend ports in$k
     }
-    lappend ports out
+    lappend ports out top
     for {set bit 0} {$bit < $count} {incr bit} {
         lappend ports sel$bit
     }
@@ -56,8 +56,7 @@ proc ::blocknet::text {channels} {
         "* [string repeat - 75]" \
         "" \
         "* Written by ronmux/blocknet.tcl from the channel count; regenerate with" \
-        "* make netlists rather than editing. The sampling capacitor is not built" \
-        "* yet, so top is not a port." \
+        "* make netlists rather than editing." \
         "" \
         ".subckt $name [join [ports $channels]]" \
         "" \
@@ -83,6 +82,7 @@ proc ::blocknet::text {channels} {
             "Xdecoder$k [join $address] en_b [join $phases] vdd vss ronmux_dec" \
             "Xswitch$k in$k out [join $phases] vdd vss ronmux_sw"
     }
+    lappend lines "" "* sampling capacitor, bottom plate on out" "Xcap top out vss ronmux_cap"
     lappend lines "" "* vref decoupling" "Xdecap vref vss ronmux_decap"
     lappend lines "" ".ends $name"
     return "[join $lines \n]\n"

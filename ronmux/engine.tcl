@@ -32,7 +32,7 @@ proc ::engine::hand_point {corners inputs} {
 proc ::engine::size {spec_path args} {
     variable root
     set options [dict merge [dict create \
-        -switch    [file join $root build extracted ronmux_sw.spice] \
+        -switch    [file join $root build extracted ronmux_sw.discounted.spice] \
         -schematic [file join $root cells ronmux_sw.spice] \
         -build     [file join $root build]] $args]
     set build [dict get $options -build]

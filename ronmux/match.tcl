@@ -157,3 +157,49 @@ proc ::match::decap_differences {schematic sizes} {
     }
     return $lines
 }
+
+# ---------------------------------------------------------------------------
+# Sampling capacitor
+# ---------------------------------------------------------------------------
+
+# Differences between the capacitor schematics and the sizes: the unit a
+# square cap_mim_m3_1 of the sized side, and the array that many units.
+proc ::match::mim_differences {unit array sizes} {
+    variable slack
+    foreach key {mim_side_um mim_units} {
+        if {![dict exists $sizes $key]} {
+            error "the sizes hold no $key"
+        }
+    }
+    set lines {}
+    set found [read_devices $unit ronmux_mim]
+    set mims  [dict filter $found script {name device} {
+        string equal [dict get $device model] sky130_fd_pr__cap_mim_m3_1
+    }]
+    if {[dict size $mims] != 1} {
+        lappend lines "$unit holds [dict size $mims] cap_mim_m3_1 in ronmux_mim, not one"
+    }
+    dict for {name device} $mims {
+        set where "$unit:[dict get $device number]"
+        foreach parameter {w l} {
+            set value [dict get $device $parameter]
+            if {![string is double -strict $value]} {
+                lappend lines "$where: $name has no number for $parameter"
+            } elseif {abs($value - [dict get $sizes mim_side_um]) > $slack} {
+                lappend lines "$where: $name has $parameter=$value, the sizes give [dict get $sizes mim_side_um]"
+            }
+        }
+    }
+    set units 0
+    foreach card [::netlist::cards $array] {
+        lassign $card number line
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $tokens 0]] && [string equal -nocase [lindex $tokens end] ronmux_mim]} {
+            incr units
+        }
+    }
+    if {$units != [dict get $sizes mim_units]} {
+        lappend lines "$array holds $units units ronmux_mim, the sizes give [dict get $sizes mim_units]"
+    }
+    return $lines
+}

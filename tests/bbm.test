@@ -93,7 +93,7 @@ test bbm-1.1 {the block's file without its leaves has no gate net} -body {
 test bbm-1.2 {the schematic of the block with its leaves names xswitch3.gate and phase1_b_3} -setup {
     set dir [::bbm_test::scratch]
     set channel [open [file join $dir cells.spice] w]
-    foreach cell {ronmux_sw ronmux_dec ronmux_seldrv ronmux_decap ronmux8} {
+    foreach cell {ronmux_sw ronmux_dec ronmux_seldrv ronmux_decap ronmux_mim ronmux_cap ronmux8} {
         puts $channel ".include [file join $::bbm_test::root cells $cell.spice]"
     }
     close $channel

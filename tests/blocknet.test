@@ -35,7 +35,7 @@ proc ::blocknet_test::card {text name} {
 
 test blocknet-1.1 {ports of the 8:1 block} -body {
     ::blocknet::ports 8
-} -result {in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vref vdd vss}
+} -result {in0 in1 in2 in3 in4 in5 in6 in7 out top sel0 sel1 sel2 en vref vdd vss}
 
 test blocknet-1.2 {address bits of each size} -body {
     list [::blocknet::bits 4] [::blocknet::bits 8] [::blocknet::bits 16]

@@ -152,6 +152,38 @@ test decap-3.7 {sizes without the count fail} -body {
 } -returnCodes error -result {the sizes hold no decap_fingers}
 
 # ---------------------------------------------------------------------------
+# Sampling capacitor schematics
+# ---------------------------------------------------------------------------
+
+proc ::decap_test::mim {unit array sizes} {
+    variable root
+    foreach name {unit array} {
+        if {[set $name] eq ""} {
+            set $name [file join $root cells ronmux_[dict get {unit mim array cap} $name].spice]
+        } else {
+            set $name [case [set $name]]
+        }
+    }
+    return [::match::mim_differences $unit $array $sizes]
+}
+
+test decap-5.1 {the drawn unit and array agree with four units of 11.02 um} -body {
+    ::decap_test::mim "" "" {mim_side_um 11.02 mim_units 4}
+} -result {}
+
+test decap-5.2 {a unit grown to 12.75 um differs} -body {
+    lindex [::decap_test::mim mim_unit_wide.spice "" {mim_side_um 11.02 mim_units 4}] 0
+} -match glob -result {*XC has w=12.75, the sizes give 11.02}
+
+test decap-5.3 {an array of three units differs from four} -body {
+    lindex [::decap_test::mim "" mim_array_three.spice {mim_side_um 11.02 mim_units 4}] 0
+} -match glob -result {*holds 3 units ronmux_mim, the sizes give 4}
+
+test decap-5.4 {sizes without the unit count fail} -body {
+    ::decap_test::mim "" "" {mim_side_um 11.02}
+} -returnCodes error -result {the sizes hold no mim_units}
+
+# ---------------------------------------------------------------------------
 # Sizing run
 # ---------------------------------------------------------------------------
 

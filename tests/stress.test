@@ -232,7 +232,7 @@ test stress-5.6 {a flat extraction keeps its piece nets, passes over R, C and th
 test stress-5.7 {the project's schematic block reads with its leaves} -setup {
     set dir [stress_scratch]
     set channel [open [file join $dir cells.spice] w]
-    foreach cell {ronmux_sw ronmux_dec ronmux_seldrv ronmux_decap ronmux8} {
+    foreach cell {ronmux_sw ronmux_dec ronmux_seldrv ronmux_decap ronmux_mim ronmux_cap ronmux8} {
         puts $channel ".include [file join $root cells $cell.spice]"
     }
     close $channel
@@ -247,7 +247,7 @@ test stress-5.7 {the project's schematic block reads with its leaves} -setup {
     list [dict get $circuit ports] $switch
 } -cleanup {
     file delete -force $dir
-} -result {{in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vref vdd vss} {{in3 xswitch3.gate out vss} {in3 phase1_b_3 out vdd}}}
+} -result {{in0 in1 in2 in3 in4 in5 in6 in7 out top sel0 sel1 sel2 en vref vdd vss} {{in3 xswitch3.gate out vss} {in3 phase1_b_3 out vdd}}}
 
 # ---------------------------------------------------------------------------
 # Stimulus of a block

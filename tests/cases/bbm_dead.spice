@@ -21,7 +21,7 @@ Rlow low vss 1meg
 Rgate gate vss 1meg
 .ends bbm_switch
 
-.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vref vdd vss
+.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out top sel0 sel1 sel2 en vref vdd vss
 Bline0 s0_b vss v = v(vdd) - v(sel0)
 Bline1 s1_b vss v = v(vdd) - v(sel1)
 Bline2 s2_b vss v = v(vdd) - v(sel2)

@@ -4,7 +4,7 @@
 
 * Channel 6 has only the piece of its gate net, not the net itself.
 
-.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vref vdd vss
+.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out top sel0 sel1 sel2 en vref vdd vss
 X0 in0 xswitch0_gate__a_1 out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 X1 in0 phase1_b_0__a_2 out vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15
 R0 xswitch0_gate xswitch0_gate__a_1 12.5

@@ -9,7 +9,7 @@
 * gate sits 0.5 V above the input, plus the charge of C_B.
 * C_B charges in 5 ns; 100 kohm * (2 - vin) before, 400 ohm - 100 ohm/V * vin after.
 
-.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vref vdd vss
+.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out top sel0 sel1 sel2 en vref vdd vss
 Bon3     on3   vss  v = v(en)*v(sel0)*v(sel1)*(max(v(vdd), 1m) - v(sel2))/max(v(vdd), 1m)**4
 Xswitch3 in3   out  on3  en  vdd  vss  powerup_switch
 Roff     out   vss  1G

@@ -6,7 +6,7 @@
 * sel0 to sel2 as fractions of vdd. Roff keeps out on a DC path.
 * Every channel is 500 ohm, but channel 5 never conducts.
 
-.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out sel0 sel1 sel2 en vref vdd vss
+.subckt ronmux8 in0 in1 in2 in3 in4 in5 in6 in7 out top sel0 sel1 sel2 en vref vdd vss
 Bon0     on0  vss  v = v(en)/v(vdd)*(1 - v(sel0)/v(vdd))*(1 - v(sel1)/v(vdd))*(1 - v(sel2)/v(vdd))
 Bon1     on1  vss  v = v(en)/v(vdd)*v(sel0)/v(vdd)*(1 - v(sel1)/v(vdd))*(1 - v(sel2)/v(vdd))
 Bon2     on2  vss  v = v(en)/v(vdd)*(1 - v(sel0)/v(vdd))*v(sel1)/v(vdd)*(1 - v(sel2)/v(vdd))
