@@ -8,7 +8,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] r
 namespace eval ::moscap {
     variable cell  ronmux8
     variable usage "tclsh benches/moscap.tcl --capacitor NET ?--capacitor NET ...?\
-        ?--cancel NET ...? ?--vref VOLTS | --sizes SIZES? ?--cell NAME?"
+        ?--cancel NET ...? ?--vref VOLTS | --sizes SIZES? ?--bias NET=VOLTS ...? ?--cell NAME?"
 }
 
 # ---------------------------------------------------------------------------
@@ -22,7 +22,7 @@ proc ::moscap::options {arguments} {
     set options [dict create cell $cell capacitors {} cancels {} bias {}]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
-        if {$option ni {--capacitor --cancel --vref --sizes --cell}} {
+        if {$option ni {--capacitor --cancel --vref --sizes --bias --cell}} {
             error "unexpected '$option'; usage: $usage"
         }
         if {![llength $arguments]} {
@@ -54,6 +54,19 @@ proc ::moscap::options {arguments} {
                     error "$value holds no vref_min_v, the bottom of vref's range"
                 }
                 dict set options bias vref [dict get $sizes vref_min_v]
+            }
+            --bias {
+                if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $value -> net volts]} {
+                    error "--bias takes NET=VOLTS, not '$value'"
+                }
+                set net [string tolower $net]
+                if {[dict exists $options bias $net]} {
+                    error "$net is given twice; usage: $usage"
+                }
+                if {![finite $volts]} {
+                    error "--bias takes volts for $net, not '$volts'"
+                }
+                dict set options bias $net $volts
             }
             --cell {
                 dict set options cell $value

@@ -130,31 +130,6 @@ proc draw::gate_contact {span side edge} {
 }
 
 # ---------------------------------------------------------------------------
-# Via stacks
-# ---------------------------------------------------------------------------
-# A square stack centred at (x, y) from local interconnect up to the named
-# metal, each cut with the landing pads its rules need.
-
-proc draw::stack {x y top} {
-    set levels {locali metal1 metal2 metal3 metal4}
-    set cuts   {mcon   via1   via2   via3}
-    set sizes  {0.17   0.26   0.28   0.32}
-    set pads   {0.25   0.32   0.32   0.50   0.50}
-    set last [lsearch $levels $top]
-    if {$last < 1} {
-        error "draw::stack: unknown top layer $top"
-    }
-    for {set level 0} {$level <= $last} {incr level} {
-        set half [expr {[lindex $pads $level] / 2.0}]
-        rect [lindex $levels $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    for {set level 0} {$level < $last} {incr level} {
-        set half [expr {[lindex $sizes $level] / 2.0}]
-        rect [lindex $cuts $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-# ---------------------------------------------------------------------------
 # Wires and single cuts
 # ---------------------------------------------------------------------------
 

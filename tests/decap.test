@@ -195,4 +195,15 @@ test decap-4.1 {the sizing run's finger lies within 5 % of 7.9 fF/um2} -body {
     expr {abs($value - 7.9) / 7.9 < 0.05 ? "ok" : "$value fF/um2"}
 } -result ok
 
+test decap-4.2 {the moscap bench runs at the sizing run's bottom of vref's range} -body {
+    set sizes [::sizes::read [file join $::decap_test::root build sizing ronmux8.sizes]]
+    set channel [open [file join $::decap_test::root signoff ronmux8.toml] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {moscap\.tcl[^"\n]*--vref ([0-9.]+)} $text -> vref]} {
+        error "the moscap bench gives no --vref"
+    }
+    expr {abs($vref - [dict get $sizes vref_min_v]) < 1e-9 ? "ok" : "$vref V against [dict get $sizes vref_min_v] V"}
+} -result ok
+
 cleanupTests

@@ -482,4 +482,17 @@ test moscap-6.4 {vref given twice fails, in either order} -body {
         [catch {::moscap::options [list --capacitor vref --sizes $floor --vref 1.4]}]
 } -result {1 1}
 
+test moscap-6.5 {--bias gives a declared net its level} -body {
+    dict get [::moscap::options {--capacitor vref --capacitor top --vref 1.14 --bias top=0.9}] bias
+} -result {vref 1.14 top 0.9}
+
+test moscap-6.6 {a garbled --bias fails} -body {
+    list [catch {::moscap::options {--capacitor top --bias top}} one] $one \
+        [catch {::moscap::options {--capacitor top --bias top=0.9V}} two] $two
+} -result {1 {--bias takes NET=VOLTS, not 'top'} 1 {--bias takes volts for top, not '0.9V'}}
+
+test moscap-6.7 {a net biased twice fails} -body {
+    ::moscap::options {--capacitor vref --vref 1.2 --bias vref=1.3}
+} -returnCodes error -match glob -result {vref is given twice*}
+
 cleanupTests

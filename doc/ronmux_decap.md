@@ -36,7 +36,7 @@ The engine reads the finger's threshold in an operating point at each of the 21 
 | lowest vref | 1.14 V | threshold at fs_1v62_m40 plus 0.5 V |
 | highest vref | 1.98 V | 2.0 V held for 1 ns, less 20 mV |
 
-The moscap bench runs at the bottom of the range, which it reads from the sizing run's sizes file. With vref at 1.14 V, `signoff sim signoff/ronmux8.toml moscap --corner tt` on the extracted block judged 24 capacitors and listed 120 dummies, with a smallest margin of 0.605 V.
+The moscap bench runs at the bottom of the range, which its command gives as --vref 1.14 and a test of the decoupling holds equal to the sizing run's vref_min_v. With vref at 1.14 V, `signoff sim signoff/ronmux8.toml moscap --corner tt` on the extracted block judged 24 capacitors and listed 120 dummies, with a smallest margin of 0.605 V.
 
 ## 5. Layout
 
