@@ -4,7 +4,7 @@
 
 ronmux8 is an 8:1 analog input multiplexer for SKY130 ADC front ends. It connects one of eight inputs from 0.1 to 1.7 V to the bottom plate of its own 1 pF MIM sampling capacitor, on a supply of 1.62 to 1.98 V. Each channel is a complementary transmission gate whose NMOS gate is bootstrapped, and it closes in two phases to limit the stress on its devices at turn-on. The specification is the locked limits file signoff/ronmux8.limits.toml.
 
-The project is written in Tcl, as tclsh scripts, ngspice control scripts and Magic Tcl. The sizing engine bin/ronmux reads a spec file, specs/ronmux8.spec for the 8:1 block, and sizes the transmission gate, the sampling capacitor and the vref decoupling from ngspice runs of the drawn switch and of single devices (the document ronmux sizing engine). The leaf cells ronmux_sw (channel switch), ronmux_dec (decoder slice), ronmux_seldrv (select driver), ronmux_guard (guard strip) and ronmux_decap (vref decoupling) are drawn shape by shape, and layout/tile.tcl tiles them into ronmux4, ronmux8 and ronmux16 with their netlists (the documents ronmux block tiling, ronmux_dec decoder slice and ronmux_decap vref decoupling). The sampling capacitor is not drawn yet, so the blocks have no top port.
+The project is written in Tcl, as tclsh scripts, ngspice control scripts and Magic Tcl. The sizing engine bin/ronmux reads a spec file, specs/ronmux8.spec for the 8:1 block, and sizes the transmission gate, the sampling capacitor and the vref decoupling from ngspice runs of the drawn switch and of single devices (the document ronmux sizing engine). The leaf cells ronmux_sw (channel switch), ronmux_dec (decoder slice), ronmux_seldrv (select driver), ronmux_guard (guard strip), ronmux_decap (vref decoupling) and ronmux_mim (sampling capacitor unit) are drawn shape by shape, layout/cells/ronmux_cap.tcl tiles the capacitor unit into the 2 x 2 array ronmux_cap, and layout/tile.tcl tiles them all into ronmux4, ronmux8 and ronmux16 with their netlists (the documents ronmux block tiling, ronmux_dec decoder slice, ronmux_decap vref decoupling and ronmux_cap sampling capacitor). Every cell with a MIM device is simulated on its extraction after bin/discount has removed the MIM field that Magic counts a second time.
 
 ## 2. Set-up
 
@@ -12,7 +12,7 @@ Two commands do all the set-up and checking on a fresh machine, run from the pro
 
 | command | what it does |
 |---|---|
-| `make` | builds the leaf layouts, extracts the switch, runs the sizing engine on specs/ronmux8.spec, stops if the switch schematic is not at its sizes, and tiles the 4:1, 8:1 and 16:1 blocks |
+| `make` | builds the leaf layouts, extracts the switch, runs the sizing engine on specs/ronmux8.spec, stops if a schematic is not at its sizes, tiles the 4:1, 8:1 and 16:1 blocks, and writes the discounted extractions |
 | `make test` | runs `make`, the tcltest suite, drc and lvs of the 4:1 and 16:1 blocks, then `signoff run signoff/ronmux8.toml` |
 
 CI runs .ci/run. It installs the Debian packages of section 3 that are missing, stops with a message naming any machine tool that is missing, runs `make test` and prints signoff/pending at the end. Its exit status is that of `make test`. It needs nothing in HOME.
@@ -68,6 +68,7 @@ The folders are listed in the following table.
 | path | holds |
 |---|---|
 | bin/ronmux | command line of the sizing engine |
+| bin/discount | extraction discount of the MIM devices |
 | ronmux/ | Tcl code of the sizing engine, one file a step, and of the project's own checks and measurements |
 | specs/ | spec files of the sizing engine |
 | benches/ | ngspice decks and bench scripts |
