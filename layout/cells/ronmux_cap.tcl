@@ -44,6 +44,9 @@ set plate_edge [lindex [label_place ronmux_mim bottom] 0]
 set plate_left [expr {$plate_edge - 0.07}]
 set cap_left   [expr {$plate_left + 0.14}]
 
+# An array of an earlier run would keep its instances through erase, so
+# its view is deleted before the array is loaded.
+file delete -force ronmux_cap.mag
 load ronmux_cap -silent
 select top cell
 erase *
