@@ -17,8 +17,10 @@
 * The default reltol read the gaps 45 ps short and the turn-on from en 150 ps
 * short at tt, against a run with 10 ps steps; 1e-4 comes within 4 ps of it.
 * KLU's iterations on the extracted block take 0.6 of Sparse's with
-* capacitance only and 0.1 with wire resistance too.
-.options reltol=1e-4 klu
+* capacitance only and 0.1 with wire resistance too. Bypass, off by default
+* in ngspice, reuses the model of a device whose voltages moved less than
+* reltol; it halved the load time of the run at tt.
+.options reltol=1e-4 bypass=1 klu
 
 * supplies
 Vdd   vdd  0  {vdd}

@@ -158,8 +158,14 @@ Gprobe 0 out probe 0 {i_step}
 .ic v(out)={v_idle}
 
 * KLU's iterations on the extracted block take 0.6 of Sparse's with
-* capacitance only and 0.1 with wire resistance too
-.options reltol=1e-4 klu
+* capacitance only and 0.1 with wire resistance too. Bypass, off by default
+* in ngspice, reuses the model of a device whose voltages moved less than
+* reltol since its last evaluation, and seven of the eight channels sit
+* still. chgtol, the floor of the charge against which the truncation
+* error is taken, goes from 1e-14 to 3e-14 C for 11 % fewer iterations. The
+* two read every point within 0.3 % of a run at reltol 1e-5 at tt and at
+* ss_1v62_m40; chgtol 1e-13 was 0.6 % off at ss_1v62_m40.
+.options reltol=1e-4 chgtol=3e-14 bypass=1 klu
 
 * ---------------------------------------------------------------------------
 * Measurement
@@ -172,6 +178,8 @@ if $temp > 100
   reset
 end
 
+* only the nodes that the measurement reads
+save out in0 in1 in2 in3 in4 in5 in6 in7
 let t_stop = channels*period
 tran $&t_grid $&t_stop 0 $&t_max
 

@@ -479,7 +479,9 @@ proc ::stress::write_block_deck {dir header netlist cell circuit stimulus stop l
     # The transient is the run's first plot, tran1, and the uniform grid,
     # made from one node, the second. Each pair is made in the first and
     # interpolated onto the second, so that no more than one pair is held
-    # on the grid at a time.
+    # on the grid at a time. The erosion is most of the reduction's time, so
+    # a pair whose peak is below the largest held value found so far is
+    # reported below and not eroded: its own held value cannot be larger.
     set channel [open [file join $dir stress.sp] w]
     puts $channel "* stress of $cell, written by benches/stress.tcl"
     puts $channel ".include [file normalize $header]"
@@ -493,6 +495,7 @@ proc ::stress::write_block_deck {dir header netlist cell circuit stimulus stop l
     puts $channel "echo \"stress_end \$&stress_end\""
     puts $channel "linearize [lindex $saved 0]"
     puts $channel "let stress_n = length(time)"
+    puts $channel "let stress_best = 0"
     set index 0
     dict for {pair members} $groups {
         lassign $pair plus minus
@@ -502,8 +505,15 @@ proc ::stress::write_block_deck {dir header netlist cell circuit stimulus stop l
         puts $channel "let stress_value = vecmax(abs(stress_pair))"
         puts $channel "echo \"stress_peak $index \$&stress_value\""
         puts $channel "setplot tran2"
+        puts $channel "if tran1.stress_value < stress_best"
+        puts $channel "echo \"stress_below $index\""
+        puts $channel "else"
         puts $channel [join [erosion "interpolate(tran1.stress_pair)" $samples] \n]
         puts $channel "echo \"stress_held $index \$&stress_value\""
+        puts $channel "if stress_value > stress_best"
+        puts $channel "let stress_best = stress_value"
+        puts $channel "end"
+        puts $channel "end"
         incr index
     }
     puts $channel ".endc"
@@ -528,8 +538,10 @@ proc ::stress::finite {text} {
 }
 
 # The peak and held value of each of count pairs from the lines of the log,
-# as two lists in the order of the pairs. Each pair must be reported once of
-# each kind, and the run must reach the stop time.
+# as two lists in the order of the pairs. Each pair must be reported once
+# with its peak and once held or below, and the run must reach the stop
+# time. A pair below has an empty held value, and its peak must be below
+# the largest held value, or it could have been the worst.
 proc ::stress::read_reduction {lines count stop} {
     set end ""
     foreach line $lines {
@@ -545,20 +557,25 @@ proc ::stress::read_reduction {lines count stop} {
                 }
                 set end [lindex $tokens 1]
             }
-            stress_peak - stress_held {
+            stress_peak - stress_held - stress_below {
                 lassign $tokens - index value
-                if {[llength $tokens] != 3 || ![string is digit -strict $index]
-                        || ![finite $value] || $value < 0} {
+                set width [expr {$kind eq "stress_below" ? 2 : 3}]
+                if {[llength $tokens] != $width || ![string is digit -strict $index]
+                        || ($width == 3 && (![finite $value] || $value < 0))} {
                     error "unparsed line of the reduction: [string trim $line]"
                 }
                 scan $index %d index
                 if {$index >= $count} {
                     error "the reduction reports pair $index, the deck has $count"
                 }
-                if {[info exists found($kind,$index)]} {
+                set slot [expr {$kind eq "stress_peak" ? "peak" : "held"}]
+                if {[info exists found($slot,$index)]} {
+                    if {[lindex $found($slot,$index) 0] ne $kind} {
+                        error "the reduction reports pair $index both held and below"
+                    }
                     error "the reduction reports $kind of pair $index twice"
                 }
-                set found($kind,$index) $value
+                set found($slot,$index) [list $kind $value]
             }
             default {
                 error "unparsed line of the reduction: [string trim $line]"
@@ -574,21 +591,34 @@ proc ::stress::read_reduction {lines count stop} {
     }
     set peaks {}
     set helds {}
+    set best  ""
     for {set index 0} {$index < $count} {incr index} {
-        foreach kind {stress_peak stress_held} {
-            if {![info exists found($kind,$index)]} {
+        foreach {slot kind} {peak stress_peak held stress_held} {
+            if {![info exists found($slot,$index)]} {
                 error "the reduction reports no $kind of pair $index of $count"
             }
         }
-        lappend peaks $found(stress_peak,$index)
-        lappend helds $found(stress_held,$index)
+        lappend peaks [lindex $found(peak,$index) 1]
+        lappend helds [lindex $found(held,$index) 1]
+        if {[lindex $found(held,$index) 0] eq "stress_held"
+                && ($best eq "" || [lindex $helds end] > $best)} {
+            set best [lindex $helds end]
+        }
+    }
+
+    foreach peak $peaks held $helds {
+        if {$held eq "" && ($best eq "" || $peak >= $best)} {
+            error "the reduction passes over a pair of peak $peak V, not below\
+                the largest held value [expr {$best eq "" ? "(none)" : "$best V"}]"
+        }
     }
     return [list $peaks $helds]
 }
 
 # Worst held and worst peak over the vectors, in the form of held::worst.
-# Each vector takes the values of its group, and a trivial one 0 V. Ties go
-# to the first vector of the columns.
+# Each vector takes the values of its group, and a trivial one 0 V. A group
+# reported below has no held value and is passed over for the worst held.
+# Ties go to the first vector of the columns.
 proc ::stress::pick {columns groups trivial peaks helds} {
     set value [dict create]
     set index 0
@@ -610,7 +640,7 @@ proc ::stress::pick {columns groups trivial peaks helds} {
         }
         lassign [dict get $value $vector] peak held
         foreach figure {peak held} {
-            if {[set $figure] > [lindex $best($figure) 1]} {
+            if {[set $figure] ne "" && [set $figure] > [lindex $best($figure) 1]} {
                 set best($figure) [list $vector [set $figure]]
             }
         }

@@ -31,8 +31,11 @@
 * With the default reltol and 1 ns steps the trapezoidal rule rings on them
 * (2.88 V on xswitch3.XPD at tt against 1.34 V with 10 ps steps), so reltol
 * is tightened. KLU's iterations on the extracted block take 0.6 of
-* Sparse's with capacitance only and 0.1 with wire resistance too.
-.options reltol=1e-4 klu
+* Sparse's with capacitance only and 0.1 with wire resistance too. Bypass,
+* off by default in ngspice, reuses the model of a device whose voltages
+* moved less than reltol since its last evaluation; vmax and vpeak stayed
+* within 0.1 mV at tt, ff_1v98_m40 and ff_1v98_125.
+.options reltol=1e-4 bypass=1 klu
 
 * supplies, rising from zero
 Vdd    vdd   0  pwl(0 0  10n {vdd})

@@ -137,7 +137,7 @@ test bbm-2.1 {the walk of the bench has ten changes, 3 to 4, 7 to 0, 1 to 6 and 
     }
     list [llength $changes] [expr {"3>4" in $pairs && "7>0" in $pairs && "1>6" in $pairs \
         && "6>1" in $pairs}] [format %.4g [lindex $changes 0 2]] [format %.4g $stop]
-} -result {10 1 4e-08 2.4e-07}
+} -result {10 1 3e-08 1.3e-07}
 
 test bbm-2.2 {a change made twice fails} -body {
     ::bbm::events {0 1 0 1} 20e-9 20e-9

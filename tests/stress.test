@@ -359,18 +359,61 @@ test stress-7.14 {a vector of the columns with no value fails} -body {
         {} {1.8 1.8 1.8} {1.8 1.8 1.8}
 } -returnCodes error -result {no value for the vector a_vds}
 
+set stress_below_lines {
+    {stress_end 2.00000e-08}
+    {stress_peak 0 2.1}
+    {stress_held 0 2.05}
+    {stress_peak 1 2.0499}
+    {stress_below 1}
+    {stress_peak 2 2.3}
+    {stress_held 2 1.7}
+}
+
+test stress-7.15 {a pair below the largest held value comes back without a held value} -body {
+    ::stress::read_reduction $stress_below_lines 3 2e-8
+} -result {{2.1 2.0499 2.3} {2.05 {} 1.7}}
+
+test stress-7.16 {a pair below whose peak equals the largest held value fails} -body {
+    ::stress::read_reduction [lreplace $stress_below_lines 3 3 {stress_peak 1 2.05}] 3 2e-8
+} -returnCodes error -result {the reduction passes over a pair of peak 2.05 V, not below the largest held value 2.05 V}
+
+test stress-7.17 {a pair below is held against the largest held value of any pair} -body {
+    ::stress::read_reduction [lreplace [lreplace $stress_below_lines 6 6 {stress_held 2 2.2}] \
+        2 2 {stress_held 0 1.9}] 3 2e-8
+} -result {{2.1 2.0499 2.3} {1.9 {} 2.2}}
+
+test stress-7.18 {a pair reported both held and below fails} -body {
+    ::stress::read_reduction [linsert $stress_below_lines end {stress_held 1 1.9}] 3 2e-8
+} -returnCodes error -result {the reduction reports pair 1 both held and below}
+
+test stress-7.19 {a below line with a value fails} -body {
+    ::stress::read_reduction [lreplace $stress_below_lines 4 4 {stress_below 1 1.9}] 3 2e-8
+} -returnCodes error -result {unparsed line of the reduction: stress_below 1 1.9}
+
+test stress-7.20 {a reduction with every pair below fails} -body {
+    ::stress::read_reduction {{stress_end 2e-8} {stress_peak 0 1.0} {stress_below 0}} 1 2e-8
+} -returnCodes error -result {the reduction passes over a pair of peak 1.0 V, not below the largest held value (none)}
+
+test stress-7.21 {a group below takes no part in the worst held} -body {
+    ::stress::pick $stress_block_columns $stress_block_groups {} {2.1 1.9 2.3} {2.05 {} 1.7}
+} -result {names {a_vgs a_vgd b_vgs b_vds} peak {b_vds 2.3} held {a_vgs 2.05}}
+
+test stress-7.22 {the same with the groups below and held the other way round} -body {
+    ::stress::pick $stress_block_columns $stress_block_groups {} {1.9 2.1 2.3} {{} 2.05 1.7}
+} -result {names {a_vgs a_vgd b_vgs b_vds} peak {b_vds 2.3} held {a_vgd 2.05}}
+
 # ---------------------------------------------------------------------------
 # Run of a block
 # ---------------------------------------------------------------------------
 
 # The same pair voltages written with wrdata and judged by held.tcl, a
 # second reckoning of the reduction that ngspice makes.
-proc stress_block_reference {dir} {
+proc stress_block_reference {dir {stimulus stress_block_stimulus.sp}} {
     set channel [open [file join $dir reference.sp] w]
     puts $channel "* reference of the block reduction"
     puts $channel ".include [stress_case stress_block_header.spice]"
     puts $channel ".include [stress_case stress_block_cell.spice]"
-    puts $channel ".include [stress_case stress_block_stimulus.sp]"
+    puts $channel ".include [stress_case $stimulus]"
     puts $channel "xdut a b c vss blk"
     puts $channel ".control"
     puts $channel "set wr_singlescale"
@@ -483,5 +526,35 @@ test stress-8.6 {a missing stimulus fails} -setup {
 } -cleanup {
     file delete -force $dir
 } -match glob -result {1 {stress: cannot read stimulus *no_such_stimulus.sp}}
+
+test stress-8.7 {pairs whose peak is below a held value found are reported below, not eroded} -setup {
+    set dir [stress_scratch]
+} -body {
+    set circuit [::stress::read_netlist [stress_case stress_block_cell.spice] blk]
+    set deck [::stress::write_block_deck $dir [stress_case stress_block_header.spice] \
+        [stress_case stress_block_cell.spice] blk $circuit \
+        [stress_case stress_block_below.sp] 2e-8 5e-11]
+    set groups [dict get $deck groups]
+    lassign [::stress::read_reduction [::ngspice::run $dir stress.sp stress.log] \
+        [dict size $groups] 2e-8] peaks helds
+    set reference [stress_block_reference $dir stress_block_below.sp]
+
+    # by hand: x1_vgs held 2.1 V, x1_vgd peak 1.6 V, x1_vds peak 0.5 V
+    set checks {}
+    set index 0
+    dict for {pair members} $groups {
+        lassign [dict get $reference [lindex $members 0]] peak held
+        set value [lindex $helds $index]
+        if {$value ne ""} {
+            set value [format %.3f $value]
+        }
+        lappend checks [lindex $members 0] \
+            [expr {abs([lindex $peaks $index] - $peak) < 1e-4}] $value
+        incr index
+    }
+    set checks
+} -cleanup {
+    file delete -force $dir
+} -result {x1_vgs 1 2.100 x1_vgd 1 {} x1_vds 1 {}}
 
 cleanupTests
