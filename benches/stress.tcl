@@ -9,7 +9,12 @@ namespace eval ::stress {
     variable window   1e-9
     variable step     1e-11
     variable stop     9e-08
-    variable limit    2e-11
+    # An odd number of picoseconds. After each corner ngspice steps 0.1, 0.2,
+    # 0.4 and 0.8 times the limit and then the limit, so its quiet steps end
+    # on half picoseconds, clear of the stimulus corners on whole ones. At
+    # 20 ps they ran onto the corners of 50 and 70 ps edges a few 1e-21 s
+    # short, and ngspice 45 stopped on the step that was left.
+    variable limit    1.7e-11
     variable stimulus benches/stress_sw.sp
     variable usage    "tclsh benches/stress.tcl ?CELL STIMULUS?"
 }

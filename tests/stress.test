@@ -557,4 +557,11 @@ test stress-8.7 {pairs whose peak is below a held value found are reported below
     file delete -force $dir
 } -result {x1_vgs 1 2.100 x1_vgd 1 {} x1_vds 1 {}}
 
+# With a step limit of an even number of picoseconds, ngspice 45 ran onto
+# the corners of 50 and 70 ps edges a few 1e-21 s short and stopped there.
+test stress-9.1 {the leaf's step limit is an odd number of picoseconds} -body {
+    set picoseconds [expr {$::stress::limit * 1e12}]
+    expr {abs($picoseconds - round($picoseconds)) < 1e-6 && round($picoseconds) % 2 == 1}
+} -result 1
+
 cleanupTests

@@ -137,3 +137,36 @@ The following items are not measured on the leaf.
 - Mismatch was not simulated.
 - The rows run on an extraction that counts the MIM field twice, as section 7 says, until the discount of the architecture, section 3.5, is built.
 - The cell is 216.9 um2 against the 96 um2 a switch that the area estimate of the architecture, section 4, allows. Eight of them take about 1730 um2, which still leaves the 5000 um2 of the block at about 4300 um2 with the other estimates.
+
+## 10. Edge rates of the benches
+
+Each bench drives its control inputs with linear ramps from rail to rail. The ramps are given in the following table, with those at which each bench was shown to complete. A ramp of 100 ps has a 10 to 90 % time of 80 ps.
+
+| bench | ramped inputs | ramp in sign-off | shown to complete | corners |
+|---|---|---|---|---|
+| sw_stress | phase1, phase1_b, phase2, phase2_b | 100 ps | 50, 70 and 100 ps | all ten of the sign-off |
+| sw_stress | phase1, phase1_b, phase2, phase2_b | | 60, 80, 90, 110, 130 and 150 ps | tt |
+| stress | en, sel0 to sel2 | 100 ps | 50, 70 and 100 ps | tt, ff_1v98_125 |
+| sw_ron, sw_track, sw_refresh | phase1, phase1_b, phase2, phase2_b | 100 ps | not run at other ramps | |
+| ron, bbm, powerup | en, sel0 to sel2 | 100 ps | not run at other ramps | |
+
+In the block benches, stress, ron, bbm and powerup, the decoder slice makes the switch phases with its own edges, and the ramps of en and sel only start them. In runs of the stress deck with 100 ps ramps that wrote the phase nets, the phases had 10 to 90 % times of 53 to 218 ps at tt and 46 to 192 ps at ff_1v98_125, the fastest being the fall of phase2 (read by linear interpolation between the time points). The leaf bench is therefore slower than that fall with its 100 ps ramps, and faster than every phase edge of those runs with 50 ps ramps.
+
+The figures of the runs are given in the following table, in volts. The leaf ran with its step limit of 17 ps, and in the rows marked 2 ps with a limit of 2 ps for reference. The block ran with its own limit of 1 ns.
+
+| bench, corner | vmax, 100 ps | vmax, 50 ps | vpeak, 100 ps | vpeak, 70 ps | vpeak, 50 ps |
+|---|---|---|---|---|---|
+| sw_stress, tt | 1.8039 | 1.8039 | 1.8989 | 1.9060 | 1.9097 |
+| sw_stress, ff_1v98_125 | 1.9827 | 1.9827 | 2.1383 | 2.1725 | 2.1956 |
+| sw_stress, tt, 2 ps | 1.8039 | 1.8039 | 1.9019 | 1.9097 | 1.9165 |
+| sw_stress, ff_1v98_125, 2 ps | 1.9827 | 1.9827 | 2.1550 | 2.1939 | 2.2122 |
+| stress, tt | 2.0941 | 2.0937 | 2.3582 | 2.3569 | 2.3592 |
+| stress, ff_1v98_125 | 2.1748 | 2.1760 | 2.5732 | 2.5733 | 2.5733 |
+
+From 100 to 50 ps ramps the held figure moved by at most 0.1 mV on the leaf at all ten corners and 1.2 mV on the block, and the block's peak, in the decoder slice, by at most 1.3 mV. The leaf's peak grows as the ramps get faster, most where it is the turn-off peak of XCAS drain-source (section 7): by 57 mV at ff_1v98_125 in the 2 ps runs, and in the 17 ps runs by 23 and 24 mV at sf_1v62_125 and ff_1v62_125, 11 and 13 mV at tt and ff_1v98_m40, and less than 1 mV at the five other corners. With 50 ps ramps it reached 2.2122 V at ff_1v98_125 in the 2 ps run, past the 2.2 V of sw_stress_peak.
+
+With its former step limit of 20 ps the leaf bench stopped with "timestep too small" at the last turn-off for ramps of 50, 70, 90, 110, 130 and 150 ps at tt, and for 50 ps ramps at every corner. After a corner of its sources ngspice steps 2, 4, 8 and 16 ps and then 20 ps, so that after a ramp of 10 ps plus a multiple of 20 ps the steps ran onto the next corners without being shortened to them. The rounding of 896 such steps left the time 3.7e-21 s short of 80 ns, beyond what ngspice 45 takes as the corner itself, and Newton's method failed on the step of 3.7e-21 s that remained; a second corner placed 3.7e-21 s after one at 50 ns stopped the 100 ps run in the same way. The step limit is now an odd number of picoseconds, so that these steps end on half picoseconds, and in the 50 ps run at tt every corner was reached by a shortened step. The block bench takes 39 steps between its corners at the median and 109 at most, and reached each within 3 units in the last place of the time.
+
+The leaf's peak figure depends on where the time points fall. At ff_1v98_125 with 100 ps ramps it read 2.1296 V with 20 ps steps, 2.1383 V with 17 ps and 2.1550 V with 2 ps. Of the odd limits from 11 to 21 ps, which all completed there with 50 ps ramps, 17 ps read it closest over both ramps, 17 mV low, and 19 ps read it 49 mV low with 100 ps ramps. At the other nine corners the limit of 17 ps moved the figures of the sign-off by at most 4.0 mV from those at 20 ps.
+
+The runs were made by ngspice 45 outside CI, one at a time on one thread, in copies of the run folders of `signoff sim signoff/ronmux8.toml sw_stress` and `stress` on commit 16f7797, through benches/stress.tcl with the ramps of the stimulus edited. A leaf run took 6 to 9 s at tt, for 5355 time points against 4557 at 20 ps, and a block run 24 to 29 s at tt with either ramp, 38 to 43 s while the machine was busy.
