@@ -147,3 +147,104 @@ A hand estimate of an unboosted transmission gate at tt and 0.9 V takes the NMOS
 ### 8.3 Datasheet statement
 
 en must be low for at least 20 ns after vdd reaches 1.62 V. A channel selected before its first low phase of en conducts as an unboosted gate, with 1.1 to 3.8 kohm at tt and up to 3.2 Mohm at ss_1v62_m40 at mid-rail. After 20 ns of en low it reads within 1.1 % of the ron bench at 0.1 and 0.9 V at both corners.
+
+## 9. Settling
+
+The row settling of the specification allows 25 ns for out to settle to 0.1 % of a step into the 1 pF sampling capacitor from a 1 kohm source. The bench settle, benches/settle.tcl, measures it on the discounted extraction of the block. It is a command, as bbm is, since it writes the source levels of every input for each event from one table and judges the waveforms that the run writes.
+
+### 9.1 Bench
+
+Each input is driven through 1 kohm from an ideal source. top is held at 0.9 V by a source of its own and vref at vdd, and out carries nothing but the block, whose sampling capacitor is inside it. en is low for the first 20 ns. Each event is a change of sel with en high, or a turn-on from en after 20 ns of en low, with sel moved 2 ns after en falls. Edges take 100 ps. The window of an event runs 27 ns from its edge. The next sel edge comes 3 ns after the window closes, and for an en event en falls as it closes. The inputs move to their levels for the next event over 1 ns, 3 ns before its edge, or during the off phase of an en event, so that no input moves inside a window.
+
+The error is out less the source voltage of the new channel, and the band is 0.1 % of the step between the source levels of the old and the new channel. t_settle is the time from the middle of the sel or en edge to the last entry of the error into the band, the worst over the events of a run. The new channel's input stands at its target, and every other input except the old one sits at the extreme from which the step comes. For a full-scale step that is the opposite extreme, and leakage through the open channels pulls against the final approach. The bench also reads the delay from the middle of the edge to the rise of the new channel's phase1 and phase2 lines through half of vdd, and the capacitance on out with every channel open, by an ac point at 1 MHz after the transient (c_out_pf). A run fails when out is outside the band at the end of a window or never leaves it, when a phase line does not rise within the window, or when a source is off its level at the edge.
+
+The events are split over five transients of 257 to 274 ns, the parts. Each part starts with the turn-on after the start-up off phase, with out held at the other extreme. The events are listed in the following table, each as the new channel and the level of its source.
+
+| part | out at start | events | cases |
+|---|---|---|---|
+| 1 | 1.7 V | en: 0 at 0.1 V; sel: 1 at 1.7, 2 at 0.1, 3 at 1.7, 4 at 0.1, 5 at 1.7, 6 at 0.1, 7 at 1.7 | 0 to 1 up to 6 to 7, 3 to 4 among them |
+| 2 | 0.1 V | en: 7 at 1.7; sel: 0 at 0.1; en: 7 at 1.7; sel: 6 at 0.1, 5 at 1.7, 4 at 0.1, 3 at 1.7, 2 at 0.1 | 7 to 0; turn-on with sel moved from 0 to 7 while en was low; 7 to 6 down to 3 to 2 |
+| 3 | 1.7 V | en: 2 at 0.1; sel: 1 at 1.7, 0 at 0.1, 5 at 0.7, 2 at 1.7, 7 at 0.8, 4 at 0.1, 1 at 0.9 | 2 to 1, 1 to 0; 0.1 to 0.7, 1.7 to 0.8 and 0.1 to 0.9 V |
+| 4 | 0.1 V | en: 6 at 1.7; sel: 3 at 1.0, 0 at 0.1, 5 at 1.4, 2 at 1.7, 7 at 0.7, 4 at 1.7; en: 1 at 0.1 | 1.7 to 1.0, 0.1 to 1.4 and 1.7 to 0.7 V; turn-on with sel moved from 4 to 1 while en was low |
+| 5 | 0.1 V | en: 3 at 1.7; sel: 0 at 1.4, 5 at 0.1, 2 at 0.8, 7 at 1.7, 4 at 0.9, 1 at 0.1, 6 at 1.0 | 1.7 to 1.4, 0.1 to 0.8, 1.7 to 0.9 and 0.1 to 1.0 V |
+
+Every change between adjacent codes is thus made in both directions, each full scale, with 7 to 0 and a turn-on from en with sel moved while en was low in each direction. The steps between a mid-range input and an extreme that join the mid-range cases are measured too and count in t_settle. The mid-range inputs are those at which the ron bench read its highest on-resistance at each corner, on the same extraction (`signoff sim signoff/ronmux8.toml ron -j 1`), as the following table gives. At sf_1v62_m40 the highest lies at 1.7 V, an extreme.
+
+| corner | highest on-resistance | input |
+|---|---|---|
+| tt | 258.7 ohm | 0.9 V |
+| ss_1v62_m40 | 520.2 ohm | 1.4 V |
+| ss_1v62_125 | 446.4 ohm | 0.8 V |
+| ff_1v98_m40 | 160.9 ohm | 1.0 V |
+| ff_1v98_125 | 250.9 ohm | 0.7 V |
+| ff_1v62_125 | 322.7 ohm | 0.7 V |
+| sf_1v62_m40 | 343.1 ohm | 1.7 V |
+| sf_1v62_125 | 353.9 ohm | 0.8 V |
+| fs_1v62_m40 | 389.2 ohm | 1.4 V |
+| fs_1v62_125 | 406.2 ohm | 0.7 V |
+
+One call of the bench runs the five parts one after another, each in a folder of its own, and judges their 40 events together, so that the row settling sees every case. A single part is run by setting the parameter part, as `signoff sim signoff/ronmux8.toml settle --at part=4` does. The largest step of the run is 0.25 ns, since the trapezoidal rule decays a tail too fast at long steps. Against a run with 0.1 ns steps, the full-scale changes at tt read 0.06 ns short with 0.5 ns steps and 0.02 ns short with 0.25 ns. With reltol tightened from 1e-4 to 1e-5 and 0.1 ns steps, a run of mid-range steps at tt moved by at most 0.02 ns, also for its 0.3 V step from 1.4 to 1.7 V, whose band is 0.3 mV.
+
+### 9.2 Measured figures
+
+The figures of every corner are given in the following table, measured by `signoff sim signoff/ronmux8.toml settle -j 1` on the discounted extraction of the layout of commit 9b44bdc, with capacitance only, and with the bench of this section. The figures were taken with each part run on its own, before the parts were joined into one call, which judges the same events. The phase delays are the largest of the five parts, and c_out is the range over them, since at 125 C the operating point of out depends on the inputs at the start.
+
+| corner | t_settle | event | part | worst full-scale change | phase 1 delay | phase 2 delay | c_out |
+|---|---|---|---|---|---|---|---|
+| tt | 13.91 ns | 5 to 2, 1.4 to 1.7 V | 4 | 13.65 ns, 4 to 3 up | 1.87 ns | 4.07 ns | 1.179 pF |
+| ss_1v62_m40 | 18.59 ns | 0 to 5, 0.1 to 1.4 V | 4 | 17.03 ns, 4 to 3 up | 2.90 ns | 5.73 ns | 1.185 pF |
+| ss_1v62_125 | 17.28 ns | 1 to 6, 0.1 to 1.0 V | 5 | 16.19 ns, 4 to 3 up | 2.66 ns | 6.36 ns | 1.192 to 1.203 pF |
+| ff_1v98_m40 | 12.11 ns | 5 to 2, 1.4 to 1.7 V | 4 | 11.70 ns, 4 to 3 up | 1.35 ns | 2.71 ns | 1.169 pF |
+| ff_1v98_125 | 13.14 ns | 5 to 2, 1.4 to 1.7 V | 4 | 12.44 ns, 7 to 0 down | 1.49 ns | 3.48 ns | 1.173 to 1.174 pF |
+| ff_1v62_125 | 15.60 ns | 5 to 2, 1.4 to 1.7 V | 4 | 14.43 ns, 4 to 3 up | 2.02 ns | 4.77 ns | 1.189 to 1.198 pF |
+| sf_1v62_m40 | 16.03 ns | 4 to 3, 0.1 to 1.7 V | 2 | 16.03 ns, 4 to 3 up | 2.77 ns | 5.27 ns | 1.178 pF |
+| sf_1v62_125 | 15.64 ns | 5 to 2, 1.4 to 1.7 V | 4 | 15.12 ns, 4 to 3 up | 2.39 ns | 5.49 ns | 1.181 to 1.196 pF |
+| fs_1v62_m40 | 16.07 ns | 0 to 5, 0.1 to 1.4 V | 4 | 15.02 ns, 4 to 3 up | 2.26 ns | 4.72 ns | 1.179 pF |
+| fs_1v62_125 | 16.37 ns | 5 to 2, 1.4 to 1.7 V | 4 | 15.19 ns, 7 to 0 down | 2.25 ns | 5.48 ns | 1.197 to 1.206 pF |
+
+The worst is 18.59 ns at ss_1v62_m40, the step from 0.1 V to 1.4 V, where the on-resistance peaks, against the limit of 25 ns. At six corners the worst is the 0.3 V step from 1.4 to 1.7 V that closes a mid-range case. Its tail decays with a time constant of 1.60 to 2.47 ns, against 1.43 to 1.79 ns for the full-scale changes that were the worst of their runs. That difference was not broken down. The turn-ons from en settled 0.07 to 0.24 ns sooner than the slowest full-scale change of sel at every corner.
+
+The block is extracted with capacitance only (section 5), so the wire and contact resistance of the switch is not in these figures. At ss_1v62_m40 the leaf's own row, which holds it, reads 650 ohm against the block's 520 ohm (section 6). 130 ohm more on 1.185 pF adds about 1.1 ns to the worst case, which would still leave it under 20 ns.
+
+### 9.3 Budget
+
+The settling budget of the block is given in the following table. It replaces the 3 ns of decode and break-before-make of the architecture, section 8, by the measured phase 2 delay, with a stated maximum, and takes the on-resistance of the leaf with its wire resistance and the largest load measured on out.
+
+| item | value | from |
+|---|---|---|
+| phase 2 delay, edge to phase2 at half of vdd | 7.0 ns at most | 6.36 ns measured at ss_1v62_125 |
+| on-resistance | 650 ohm | the leaf's row at ss_1v62_m40, with wire resistance (section 6) |
+| load on out, every channel open | 1.206 pF | c_out_pf at fs_1v62_125 |
+| input pin of a channel | 58.6 fF | ac point of in5 at ss_1v62_m40 |
+| tau | 2.048 ns | (1 kohm + 650 ohm) * 1.206 pF + 1 kohm * 58.6 fF |
+| tau * ln(1000) | 14.15 ns | |
+| total | 21.15 ns | |
+| margin to 25 ns | 3.85 ns | |
+
+The decoder slice must hold its phase 2 delay, from the middle of the sel or en edge to the rise of phase2 through half of vdd in the block, to 7.0 ns at every corner. The slowest measured, 6.36 ns at ss_1v62_125, leaves 0.64 ns for the changes of the slice that its stress rows ask for (section 6).
+
+### 9.4 Comparison with a hand calculation
+
+The hand calculation takes tau as the Elmore sum of the source and on-resistance into the load on out and of the source into the input pin, multiplies it by ln(1000), and adds the measured phase delays of the same event. The on-resistance is the ron bench's at the target input for the same channel and corner. The input pin was read by an ac point at 1 MHz of the same deck with the probe moved to the pin and every channel open (ngspice in a run folder, outside the bench): 58.6 fF at ss_1v62_m40 and 55.4 fF at tt. The worst case and the slowest full-scale change at tt are compared in the following table.
+
+| figure | ss_1v62_m40, 0 to 5, 0.1 to 1.4 V | tt, 4 to 3, 0.1 to 1.7 V |
+|---|---|---|
+| on-resistance, ron bench | 520.0 ohm, channel 5 at 1.4 V | 212.6 ohm, channel 3 at 1.7 V |
+| load on out, c_out_pf | 1.1845 pF | 1.1789 pF |
+| input pin | 58.6 fF | 55.4 fF |
+| tau by hand | 1.859 ns | 1.485 ns |
+| tau * ln(1000) | 12.84 ns | 10.26 ns |
+| phase 1 delay, measured | 2.80 ns | 1.87 ns |
+| phase 2 delay, measured | 5.63 ns | 4.07 ns |
+| hand, phase 2 delay + tau * ln(1000) | 18.47 ns | 14.33 ns |
+| hand, phase 1 delay + tau * ln(1000) | 15.64 ns | 12.13 ns |
+| t_settle, measured | 18.59 ns | 13.65 ns |
+| tail time constant, measured | 2.046 ns | 1.571 ns |
+
+At ss_1v62_m40 the hand figure from phase 2 falls 0.12 ns (0.6 %) short of the bench, and at tt it is 0.67 ns (4.9 %) long. Both measured times lie between the two hand figures, since the channel conducts as a plain gate between phase 1 and phase 2. The measured tails are 10 % and 6 % slower than the hand tau, so the bench at tt gains its lead over the hand figure before the tail, which suggests that the plain gate carries out farther at tt than at 1.4 V and ss_1v62_m40. The share of each phase was not measured. Without the input pin the hand figures would be 0.40 and 0.38 ns shorter.
+
+### 9.5 Run time and tests
+
+Each part was timed with `time` on one thread at tt, as the command that signoff called: 11.6 to 19.6 s in two rounds of the five parts on the shared machine, 13.9 s the median. About 2.5 s of a part is the loading of the models, as a run of 1 ns showed. One call of the five parts therefore takes about 70 s at tt, over the 20 s budget of a run in the architecture, section 8, and the bench stands in the pending list for it. In the signoff run of the ten corners, 50 parts on one core, each took 11 to 21 s, 13 minutes in all.
+
+tests/settle.test holds the event table to the cases above, and judges waveforms of known shape in tests/cases: an entry 25.01 ns after the edge that reads past the limit and one at 24.99 ns that does not, two events in both orders for each of the worst picks, an entry after a second excursion, and a waveform that is missing, garbled, short, without a phase2 column, never settled, never stepped, with a phase2 line that never rises or with its source off its level, each of which must fail. Stand-in blocks of known resistance, delay and load run through the whole command: 12.36 ns by hand at every event, a channel that settles at 25.20 ns by hand and is picked as the worst, a channel that never conducts, and blocks without their phase lines, missing or garbled, which fail.
