@@ -19,7 +19,7 @@ SPEC   := specs/ronmux8.spec
 SIZES  := build/sizing/$(basename $(notdir $(SPEC))).sizes
 ENGINE := bin/ronmux $(wildcard ronmux/*.tcl)
 
-.PHONY: all layout blocks netlists discount sizing test tcltest signoff pairs pmos slice clean
+.PHONY: all layout blocks netlists discount sizing test tcltest signoff pairs pmos slice mc500 clean
 
 # A sizing run that stops half-way leaves no sizes behind.
 .DELETE_ON_ERROR:
@@ -141,6 +141,31 @@ slice:
 		fi; \
 		grep '^[a-z_0-9]* = ' build/slice/dec_slice.log || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Mismatch samples, outside CI
+# ---------------------------------------------------------------------------
+
+# Fixed-seed samples of the pedestal and bbm benches at tt and at the slowest
+# and fastest corners. The seeds are 1 to MC_SAMPLES, so the 40 of the
+# pedestal_mc row in CI are the first of them. signoff empties its run
+# folder at each call, so the corners share one call. The report is written
+# even where a row fails, and make then fails with signoff's status.
+MC_SAMPLES := 500
+MC_CORNERS := tt,ss_1v62_m40,ff_1v98_m40
+MC_JOBS    := 2
+MC_RUNS    := build/signoff/ronmux8.sim.pedestal+bbm/spec
+MC_COMMAND := signoff sim signoff/ronmux8.toml pedestal bbm --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_JOBS)
+
+mc500: discount
+	@mkdir -p build/mc500
+	@start=$$(date +%s); \
+	$(MC_COMMAND) > build/mc500/sim.log 2>&1; status=$$?; \
+	seconds=$$(( $$(date +%s) - start )); \
+	tclsh benches/mc500.tcl $(MC_RUNS) $(MC_CORNERS) $(MC_SAMPLES) $$seconds "$(MC_COMMAND)" \
+		> build/mc500/report.md || { tail -5 build/mc500/sim.log; exit 1; }; \
+	cat build/mc500/report.md; \
+	if [ $$status -ne 0 ]; then tail -5 build/mc500/sim.log; exit $$status; fi
 
 clean:
 	rm -rf build

@@ -248,3 +248,103 @@ At ss_1v62_m40 the hand figure from phase 2 falls 0.12 ns (0.6 %) short of the b
 Each part was timed with `time` on one thread at tt, as the command that signoff called: 11.6 to 19.6 s in two rounds of the five parts on the shared machine, 13.9 s the median. About 2.5 s of a part is the loading of the models, as a run of 1 ns showed. One call of the five parts therefore takes about 70 s at tt, over the 20 s budget of a run in the architecture, section 8, and the bench stands in the pending list for it. In the signoff run of the ten corners, 50 parts on one core, each took 11 to 21 s, 13 minutes in all.
 
 tests/settle.test holds the event table to the cases above, and judges waveforms of known shape in tests/cases: an entry 25.01 ns after the edge that reads past the limit and one at 24.99 ns that does not, two events in both orders for each of the worst picks, an entry after a second excursion, and a waveform that is missing, garbled, short, without a phase2 column, never settled, never stepped, with a phase2 line that never rises or with its source off its level, each of which must fail. Stand-in blocks of known resistance, delay and load run through the whole command: 12.36 ns by hand at every event, a channel that settles at 25.20 ns by hand and is picked as the worst, a channel that never conducts, and blocks without their phase lines, missing or garbled, which fail.
+
+## 10. Hold pedestal
+
+The hold pedestal is the step of out when the addressed channel opens at the end of tracking, with top held at 0.9 V by its own source, as the ADC's top-plate switch holds it. It is defined as the mean of out over the 1 ns that ends 4 ns after en falls, less the mean of out over the 1 ns that ends where en falls, which is the tracked value. The charge that the channel leaves on out therefore reads in millivolts on the whole capacitance of out, the sampling capacitor with its shield, wiring and junctions. The rows pedestal, -5 to 5 mV at every corner, and pedestal_mc, -5 to 5 mV for the mean and 3 sigma of 40 samples at tt, read it from the bench pedestal.
+
+### 10.1 Bench
+
+The bench is the command benches/pedestal.tcl, with its supplies, inputs and loads in benches/pedestal_block.sp. Every input sits at 0.9 V through its own 1 kohm and vref at vdd. out starts at 0.9 V, so that each track settles only the last pedestal and the turn-on kick. en is low for the first 20 ns. Each channel in turn, in the Gray-code order 0, 1, 3, 2, 6, 7, 5, 4, then tracks with en high for 20 ns and holds with en low for 6 ns, and sel moves 4 ns after en falls, once the held value has been read. en and sel are sources at the block's ports with 100 ps edges. The edges at the switches are those of the extracted select driver, decoder slices and bootstrap, never ideal sources, since the injected charge depends on them.
+
+The bench fails a run in which the addressed channel is not on where en falls, another channel is on there, or any channel is still on 4 ns later, each judged by the drive of the bbm bench (NMOS gate-source or PMOS source-gate voltage above 0.3 V). It also fails a run in which out ends a track more than 1 mV from 0.9 V or moves more than 50 uV across the held window, and a run whose waveform ends early or has a missing or garbled column. It prints the pedestal of each channel, pedestal_0 to pedestal_7, and as pedestal the one of largest magnitude with its sign, the first by channel of equal ones, with its channel as pedestal_channel.
+
+The step is about a millivolt on 0.9 V. With the default trtol of 7 and reltol at 1e-4, channel 0 read -1.41 mV at tt against -1.170 mV with reltol at 1e-6, so the bench sets trtol to 2. Every channel then came within 30 uV of the reltol 1e-6 run at tt and at ff_1v98_m40, in 2,017 time points at tt against 6,096.
+
+### 10.2 Measured figures
+
+The pedestal at each corner is given in the following table, measured by `signoff sim signoff/ronmux8.toml pedestal --samples 0 -j 1` on the discounted extraction of the layout of commit 9b44bdc, with capacitance only.
+
+| corner | pedestal, mV | channel | range of the eight channels, mV |
+|---|---|---|---|
+| tt | -1.249 | 7 | -1.249 to -1.175 |
+| ss_1v62_m40 | -1.085 | 7 | -1.085 to -1.021 |
+| ss_1v62_125 | +0.042 | 0 | -0.028 to +0.042 |
+| ff_1v98_m40 | -2.803 | 7 | -2.803 to -2.746 |
+| ff_1v98_125 | -1.355 | 7 | -1.355 to -1.295 |
+| ff_1v62_125 | +0.916 | 0 | +0.851 to +0.916 |
+| sf_1v62_m40 | -1.361 | 7 | -1.361 to -1.293 |
+| sf_1v62_125 | -0.354 | 7 | -0.354 to -0.287 |
+| fs_1v62_m40 | -0.662 | 7 | -0.662 to -0.599 |
+| fs_1v62_125 | +1.263 | 0 | +1.196 to +1.263 |
+
+The row holds at every corner. The worst is ff_1v98_m40, as the architecture, section 8, foresaw, 2.2 mV inside the limit. Channel 7, at the top of the column, reads lowest at every corner, 0.03 to 0.07 mV below the others, as it also does in the reltol 1e-6 runs at tt and ff_1v98_m40.
+
+On the schematic, `signoff sim signoff/ronmux8.toml pedestal --corner tt --schematic --samples 0 -j 1` read -3.05 mV. After extraction each phase1_b line couples 0.44 fF to out and each phase1 line 0.15 fF, which bring about +0.54 fC onto out as the channel opens, and the boosted gate swings 2.45 V against 2.56 V on the schematic, which takes 0.56 fC off the NMOS copy of section 10.4. Together these account for about 1.0 mV of the 1.8 mV between schematic and extraction; the rest was not broken down.
+
+### 10.3 Mismatch
+
+The row pedestal_mc was measured by `signoff sim signoff/ronmux8.toml pedestal --corner tt --samples 40 -j 1` on the same extraction, seeds 1 to 40. Each sample's figure is its worst channel, so the mean lies below the nominal figure. The result is given in the following table.
+
+| figure | value |
+|---|---|
+| nominal pedestal | -1.249 mV |
+| mean of 40 samples | -1.351 mV |
+| sigma | 0.067 mV |
+| mean - 3 sigma | -1.552 mV |
+| mean + 3 sigma | -1.150 mV |
+| worst sample | -1.544 mV, seed 27 |
+
+The row holds with 3.4 mV to spare. The samples of make mc500 (section 10.6) take the same seeds first.
+
+### 10.4 Each device on its own
+
+The net pedestal is the difference of an NMOS term and a PMOS term of opposite sign, so a hand value of the net figure could catch neither a factor of 2 in either term nor a swapped sign (finding R17 of the design review). The bench therefore also measures the charge of each device on its own. It holds one copy of XMN and one of XMP at the sizes of the leaf's schematic, cells/ronmux_sw.spice, each with its own 0.9 V input through 1 kohm and 1 pF on its out. Each copy is paired with the other device, whose gate is held at its off level, vdd for the PMOS and vss for the NMOS. The NMOS copy's gate follows the sum of the eight extracted NMOS gates, and the PMOS copy's gate the sum of the eight phase1_b lines less seven times vdd, so that each copy switches with the addressed channel on the edges of the drawn decoder slice. A pair for each channel, tried first, cost more run time and gave the same charges on every channel within 0.002 fC at tt. The charge is the copy's step times 1 pF.
+
+The hand value of each device is half its channel charge plus its overlap capacitance times its gate swing, with the sign of its carriers: Q = -(W L Cox (Vg - Vin - Vt) / 2 + cgdo W dVg) for the NMOS, and the same with a plus sign and Vin - Vg - |Vt| for the PMOS. The channel term is taken as zero below threshold. Cox = 3.9 e0 / toxe, and toxe and cgdo are those of the device's model bin, which the bench reads with ngspice's showmod. Vt is the copy's threshold at the end of the run, with its input at 0.9 V and its out within a few millivolts of it, and the gate levels are the means over the two windows of section 9. The measured charge of each device at the worst channel of each corner, its hand value and the net of the two copies are given in the following table, from the runs of section 9.2.
+
+| corner | NMOS, fC | hand, fC | ratio | PMOS, fC | hand, fC | ratio | copies, mV on 1 pF | block, mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | -5.23 | -4.12 | 1.27 | 2.17 | 1.28 | 1.70 | -3.06 | -1.25 |
+| ss_1v62_m40 | -4.10 | -3.29 | 1.25 | 1.55 | 1.11 | 1.39 | -2.55 | -1.08 |
+| ss_1v62_125 | -4.26 | -3.57 | 1.19 | 2.69 | 1.11 | 2.42 | -1.56 | 0.04 |
+| ff_1v98_m40 | -6.38 | -4.76 | 1.34 | 2.07 | 1.46 | 1.42 | -4.30 | -2.80 |
+| ff_1v98_125 | -6.43 | -5.01 | 1.28 | 3.72 | 2.17 | 1.71 | -2.71 | -1.36 |
+| ff_1v62_125 | -4.79 | -3.90 | 1.23 | 3.77 | 2.30 | 1.64 | -1.02 | 0.92 |
+| sf_1v62_m40 | -4.56 | -3.58 | 1.27 | 1.58 | 1.15 | 1.37 | -2.98 | -1.36 |
+| sf_1v62_125 | -4.69 | -3.84 | 1.22 | 2.74 | 1.15 | 2.37 | -1.95 | -0.35 |
+| fs_1v62_m40 | -4.15 | -3.33 | 1.25 | 1.87 | 1.15 | 1.62 | -2.29 | -0.66 |
+| fs_1v62_125 | -4.34 | -3.61 | 1.20 | 3.75 | 2.22 | 1.69 | -0.60 | 1.26 |
+
+Every term has the sign of its hand value. The NMOS reads 1.19 to 1.34 times its hand value. The PMOS reads 1.37 to 1.71 times its hand value at eight corners and 2.4 times at ss_1v62_125 and sf_1v62_125, where its threshold is 0.93 and 0.92 V against 0.9 V of source-gate drive. There the hand value takes no channel charge, of which a device 20 to 30 mV below its threshold at 125 C still holds a part; that part was not measured. The hand value also leaves out the model's fringe term cf (0.14 fF for the PMOS at tt) and its bias-dependent overlap cgdl; the rest of the difference was not broken down.
+
+The design review estimated -4.2 and +1.8 mV from the two devices at tt and -3.5 and +3.1 mV at fs_1v62_125. The copies read -5.23 and +2.17 fC at tt and -4.34 and +3.75 fC at fs_1v62_125, each term 21 to 25 % above the estimate and of its sign. The copies' net is 1.3 to 1.9 mV more negative than the block's pedestal. The block's out carries more than the copies' 1 pF, and the layout couplings of section 9.2 add positive charge that the copies do not see.
+
+### 10.5 Run time
+
+One run of the bench at tt took 18.6, 20.4 and 21.3 s of wall time by `time signoff sim signoff/ronmux8.toml pedestal --corner tt --samples 0 -j 1`, with one ngspice thread, and ngspice alone took 14.3 to 20.2 s in four runs of the same deck. The machine was shared with other runs at a load of 2 to 2.5, and the spread is that of the machine, since every run had the same 2,017 time points. The bench is therefore at the 20 s budget of the architecture, section 8, not inside it with margin. The device copies take about 1.5 s of it. With trtol at 3 the run had 1,760 time points and came within 57 uV of the reltol 1e-6 run at tt.
+
+The ten corners took 3 min 40 s together, 22 s a run, and the 41 runs of the mismatch row 13 min 34 s, 19.9 s a run.
+
+### 10.6 make mc500
+
+make mc500 runs `signoff sim signoff/ronmux8.toml pedestal bbm --corner tt,ss_1v62_m40,ff_1v98_m40 --samples 500 -j 2` outside CI and writes build/mc500/report.md with benches/mc500.tcl. The report names the commit and the command, and gives for each bench, figure and corner the nominal run, the mean and sample sigma of the 500 samples, mean - 3 sigma and mean + 3 sigma, the worst sample and its seed, and the same statistics over seeds 1 to 40, the samples of the pedestal_mc row in CI. The worst pedestal is the largest magnitude and the worst gap the least. A sample without its figure fails the report, and make fails with signoff's status where a row fails.
+
+The slowest and fastest corners were taken from the bbm bench at all ten corners (`signoff sim signoff/ronmux8.toml bbm -j 1`): the turn-on after a select change was longest at ss_1v62_m40, 2.60 ns, and shortest at ff_1v98_m40, 1.23 ns. The smallest gap, 0.5915 ns at ff_1v98_125, is within 2.2 ps of ff_1v98_m40's 0.5937 ns.
+
+The 500-sample run was not made. It holds 3,006 runs, 501 of each bench at each corner with the nominal one, about 15 core-hours at the 18 s a run of the three-sample run. The target was run with three samples, `make mc500 MC_SAMPLES=3 MC_JOBS=1`, whose 24 runs took 438 s of wall time, 18.0 s a run. Its report is given in the following table, in mV for the pedestal and ns for the gap.
+
+| figure | corner | nominal | mean | sigma | worst | seed |
+|---|---|---|---|---|---|---|
+| pedestal | tt | -1.2488 | -1.3567 | 0.0594 | -1.4216 | 3 |
+| pedestal | ss_1v62_m40 | -1.0847 | -1.1498 | 0.0663 | -1.2259 | 3 |
+| pedestal | ff_1v98_m40 | -2.8027 | -3.0353 | 0.1715 | -3.2220 | 3 |
+| gap | tt | 0.8106 | 0.8014 | 0.0210 | 0.7775 | 2 |
+| gap | ss_1v62_m40 | 1.4088 | 1.3798 | 0.0315 | 1.3437 | 2 |
+| gap | ff_1v98_m40 | 0.5937 | 0.5849 | 0.0129 | 0.5708 | 2 |
+
+Three samples show only that the target works; their sigmas are not estimates to rely on.
+
+### 10.7 Tests
+
+tests/pedestal.test holds the bench's timing and address walk, the reading of the leaf's devices and of the models from the log, three hand values worked out in its comments, and the judgement of two-channel waveforms in tests/cases/pedestal_*.data. These hold the larger magnitude at either channel, magnitude against sign, a tie, and pedestals 10 uV past 5 mV and -5 mV and 10 uV inside. Three of the bench's own checks have a case just past their limit, which must fail, and one just inside: a second channel with 0.31 and 0.29 V of drive against the 0.3 V on level, out 1.01 and 0.99 mV from the input at the end of a track, and out moving 51 and 49 uV across the held window. A garbled, missing, short or incomplete waveform, a dark channel and a channel still on after en falls must fail too. A behavioural stand-in block, tests/cases/pedestal_standin.spice with BSIM4 stand-in devices in pedestal_header.spice, is run through the whole command and reads its eight known pedestals, 5.010 mV the worst, and the hand value of its NMOS copy. The report of make mc500 is tested on run folders written by the test: the worst pick of each figure in both orders, a tie, the statistics, a sample missing and a corner missing.
