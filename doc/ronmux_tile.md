@@ -301,7 +301,7 @@ The row holds with 3.4 mV to spare. The samples of make mc500 (section 10.6) tak
 
 The net pedestal is the difference of an NMOS term and a PMOS term of opposite sign, so a hand value of the net figure could catch neither a factor of 2 in either term nor a swapped sign (finding R17 of the design review). The bench therefore also measures the charge of each device on its own. It holds one copy of XMN and one of XMP at the sizes of the leaf's schematic, cells/ronmux_sw.spice, each with its own 0.9 V input through 1 kohm and 1 pF on its out. Each copy is paired with the other device, whose gate is held at its off level, vdd for the PMOS and vss for the NMOS. The NMOS copy's gate follows the sum of the eight extracted NMOS gates, and the PMOS copy's gate the sum of the eight phase1_b lines less seven times vdd, so that each copy switches with the addressed channel on the edges of the drawn decoder slice. A pair for each channel, tried first, cost more run time and gave the same charges on every channel within 0.002 fC at tt. The charge is the copy's step times 1 pF.
 
-The hand value of each device is half its channel charge plus its overlap capacitance times its gate swing, with the sign of its carriers: Q = -(W L Cox (Vg - Vin - Vt) / 2 + cgdo W dVg) for the NMOS, and the same with a plus sign and Vin - Vg - |Vt| for the PMOS. The channel term is taken as zero below threshold. Cox = 3.9 e0 / toxe, and toxe and cgdo are those of the device's model bin, which the bench reads with ngspice's showmod. Vt is the copy's threshold at the end of the run, with its input at 0.9 V and its out within a few millivolts of it, and the gate levels are the means over the two windows of section 9. The measured charge of each device at the worst channel of each corner, its hand value and the net of the two copies are given in the following table, from the runs of section 9.2.
+The hand value of each device is half its channel charge plus its overlap capacitance times its gate swing, with the sign of its carriers: Q = -(W L Cox (Vg - Vin - Vt) / 2 + cgdo W dVg) for the NMOS, and the same with a plus sign and Vin - Vg - |Vt| for the PMOS. The channel term is taken as zero below threshold. Cox = 3.9 e0 / toxe, and toxe and cgdo are those of the device's model bin, which the bench reads with ngspice's showmod. Vt is the copy's threshold at the end of the run, with its input at 0.9 V and its out within a few millivolts of it, and the gate levels are the means over the two windows of section 10. The measured charge of each device at the worst channel of each corner, its hand value and the net of the two copies are given in the following table, from the runs of section 10.2.
 
 | corner | NMOS, fC | hand, fC | ratio | PMOS, fC | hand, fC | ratio | copies, mV on 1 pF | block, mV |
 |---|---|---|---|---|---|---|---|---|
@@ -318,7 +318,7 @@ The hand value of each device is half its channel charge plus its overlap capaci
 
 Every term has the sign of its hand value. The NMOS reads 1.19 to 1.34 times its hand value. The PMOS reads 1.37 to 1.71 times its hand value at eight corners and 2.4 times at ss_1v62_125 and sf_1v62_125, where its threshold is 0.93 and 0.92 V against 0.9 V of source-gate drive. There the hand value takes no channel charge, of which a device 20 to 30 mV below its threshold at 125 C still holds a part; that part was not measured. The hand value also leaves out the model's fringe term cf (0.14 fF for the PMOS at tt) and its bias-dependent overlap cgdl; the rest of the difference was not broken down.
 
-The design review estimated -4.2 and +1.8 mV from the two devices at tt and -3.5 and +3.1 mV at fs_1v62_125. The copies read -5.23 and +2.17 fC at tt and -4.34 and +3.75 fC at fs_1v62_125, each term 21 to 25 % above the estimate and of its sign. The copies' net is 1.3 to 1.9 mV more negative than the block's pedestal. The block's out carries more than the copies' 1 pF, and the layout couplings of section 9.2 add positive charge that the copies do not see.
+The design review estimated -4.2 and +1.8 mV from the two devices at tt and -3.5 and +3.1 mV at fs_1v62_125. The copies read -5.23 and +2.17 fC at tt and -4.34 and +3.75 fC at fs_1v62_125, each term 21 to 25 % above the estimate and of its sign. The copies' net is 1.3 to 1.9 mV more negative than the block's pedestal. The block's out carries more than the copies' 1 pF, and the layout couplings of section 10.2 add positive charge that the copies do not see.
 
 ### 10.5 Run time
 
