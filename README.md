@@ -39,27 +39,28 @@ The tcltest suite is run by `tclsh tests/all.tcl`, which sources every tests/*.t
 
 ## 5. CI time
 
-CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 988 s on commit 5c58265 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME. The times of its steps are given in the following table. The signoff spec group printed its own time, the sizing run and the tcltest suite were timed on their own on the same two cores at 67c6055, and the layout checks are the remainder.
+CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 2285 s, 38 minutes, on commit 50f1443 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME, on a machine where other work ran beside it. The times of its steps are given in the following table. The signoff groups printed their own times, and the rest is the remainder of the run.
 
 | step | time on two cores |
 |---|---|
-| layout build, tiling and extraction of ronmux_sw | about 10 s |
-| sizing engine, 63 ngspice runs at 21 corners | 222 s |
-| tcltest suite, 533 cases | about 30 s |
-| drc and lvs of the 4:1 and 16:1 blocks | 16 s |
-| signoff run: drc, lvs, pex, faults | about 30 s |
-| signoff run: spec rows of the leaf and the block | 597 s |
-| .ci/run in all | 988 s |
+| layout build, sizing engine with 84 ngspice runs, tiling, extraction and discount, tcltest suite of 783 cases, drc and lvs of the 4:1 and 16:1 blocks | about 470 s |
+| signoff run: drc, lvs, pex | about 20 s |
+| signoff run: spec rows of the leaf and the block | 1508 s |
+| signoff run: six faults | 284 s |
+| .ci/run in all | 2285 s |
 
-The block benches were timed at tt on one core on the extracted ronmux8. Each is over the 20 s that the architecture, section 8, gives a bench, and the times are given in the following table.
+The architecture, section 8, gives each bench 20 s a run at tt on one core. The block benches were timed at tt on one core on the discounted extraction of the block with its sampling capacitor, on a machine shared with other runs. The times are given in the following table, and the benches over the budget stand in the pending list.
 
-| bench | time at tt, one core |
-|---|---|
-| ron | 39 s |
-| bbm | 22 s |
-| stress | 37 s |
+| bench | time at tt, one core | how timed |
+|---|---|---|
+| ron | 29.7 s | ngspice alone on the deck that signoff wrote |
+| bbm | 13.5 s | `signoff sim`, extraction included |
+| stress | 28.7 s | `signoff sim`, extraction included |
+| settle | 84 s, five parts in one call | `signoff sim`, extraction included |
+| pedestal | 18.6 to 21.3 s | `signoff sim`, extraction included |
+| powerup | 14.1 to 16.3 s | ngspice alone, before the capacitor was placed |
 
-The ron bench takes about 4,700 time points, two edges for each of 17 inputs on 8 channels. The block is extracted with capacitance only, since with wire resistance the same benches took 236, 96 and 199 s. The sw_refresh bench of the leaf simulates 50 us and takes about 60 s per run on one core, so it runs at the two slow corners only.
+The ron bench takes two edges for each of 17 inputs on 8 channels, and the 1 pF on out lengthens each edge's settling. The block is extracted with capacitance only, since with wire resistance the same benches took 236, 96 and 199 s before the capacitor was placed. The sw_refresh bench of the leaf simulates 50 us and takes about 60 s per run on one core, so it runs at the two slow corners only. The pedestal_mc row runs 40 samples at tt, and make mc500, outside CI, runs 500 at three corners, about 15 core-hours.
 
 ## 6. Repository
 

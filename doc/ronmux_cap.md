@@ -59,3 +59,5 @@ The faults of the capacitor are listed in the following table with the row that 
 |---|---|---|
 | no_discount | make copies Magic's extraction to the discounted path unchanged | spec:capacitance, at about 1.044 pF |
 | mim_shrunk | one unit left out of layout and schematic, the side held at 11.02 um | spec:capacitance, at about 0.75 pF |
+
+The CI run of commit 50f1443 caught both, no_discount at 1.0445 pF and mim_shrunk at 0.7545 pF, at every corner, and read the rows of section 6 unchanged. The first attempt at no_discount patched the make rule alone, and the discounted netlist of the copied build folder, already up to date, escaped at 1.0037 pF. The fault now patches the discount tool, on which the rule depends. The first attempt at mim_shrunk kept the four units of the earlier array view through Magic's erase, which the array script now avoids by deleting that view first.

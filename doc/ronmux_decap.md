@@ -57,4 +57,6 @@ The extracted array reads 1.5 % above the engine's finger at 1.8 V, which is the
 
 ## 7. Checks
 
-ronmux_decap passes drc, lvs and pex alone as a cell of signoff/ronmux8.toml, and inside ronmux8, ronmux4 and ronmux16.
+ronmux_decap passes drc, lvs and pex alone as a cell of signoff/ronmux8.toml, and inside ronmux8, ronmux4 and ronmux16. In the CI run of commit 50f1443 the row moscap_bias read its smallest margin, 0.507 V, at fs_1v62_m40, the corner of the highest threshold, and 0.735 V at its largest.
+
+The fault moscap_top, a patch under tests/faults, adds to ronmux8 an inversion capacitor of 1 by 1 um whose gate is on top, which every bench holds at 0.9 V, and declares top a capacitor net at 0.9 V to the moscap bench. The same CI run caught it by moscap_bias at every corner, with margins from 0.192 V at fs_1v62_m40 to 0.404 V.

@@ -88,6 +88,8 @@ The figures below were measured by the sizing run of specs/ronmux8.spec named in
 
 The phase1 and phase1_b lanes that the tiler needs were added to the leaf after that run. The CI run of commit e05b3e4, on the leaf with the lanes, gave the same sizes, a worst prediction of 611.3 ohm at the same point, a hand point of 2.4682 V (ratio 0.9431) and a largest difference of 1.96 %.
 
+The engine now reads the discounted extraction of the switch. In the CI run of commit 50f1443 it gave the same sizes, a worst prediction of 626.0 ohm at ss_1v62_m40 and 1.40 V, a hand point of 2.4598 V (ratio 0.9399) and a largest difference of 2.01 % from the direct sweep.
+
 The decoupling step was added later. Its run inside `make sizing` of the working tree on commit 3750d8f gave one finger 170.30 fF at 1.8 V (7.921 fF/um2), 24 fingers for 4 pF (4.087 pF by the model), and a highest threshold of 0.6329 V at fs_1v62_m40, so the bottom of vref's range is 1.14 V. The same run, on the leaf with its n-tap ring, gave the transmission gate sizes above, a worst prediction of 611.8 ohm and a hand point ratio of 0.9430.
 
 The least counts meet the target, so the drawn switch is at the engine's sizes and `ronmux check` passes. The extracted leaf reads 648 ohm at the same corner in its own ron bench, about 40 ohm above the prediction, which is the wiring and contact resistance that the margin is kept for.
@@ -96,7 +98,7 @@ The predictions of the plan are not all met by the kit. Four 11.02 um units give
 
 ## 6. Limits
 
-- The gate curve is taken from the extraction as Magic writes it, which counts the MIM field of C_B a second time as about 6.7 fF of metal4 to metal3 overlap. The discount of the architecture, section 3.5, is not built yet. The hand point shows the effect to be small, since C_B is 165 fF.
+- The gate curve is taken from the switch's extraction after the discount of the architecture, section 3.5, which removes the 6.7 fF of metal4 to metal3 overlap that Magic counts across C_B a second time. On Magic's own extraction the worst prediction was 611.8 ohm against 626.0 ohm after the discount.
 - The second comparison of the architecture, section 3.3, the ron bench of the extracted block at tt and the two extreme corners with the leaf's series resistance added, waits for the block and stands in signoff/pending.
 - The counts are searched up to 40 fingers a device. A spec that needs more stops the engine with the lowest prediction found.
 

@@ -89,7 +89,21 @@ The figures below were measured on the extracted leaf, the netlist that `signoff
 
 The on-resistance peaks at 1.4 V at ss_1v62_m40, where the boost has reached its limit and the PMOS is not yet strong, and between 0.7 and 0.9 V at the hot corners. The held pair voltage of 1.983 V at ff_1v98_m40 lies between the gate of XBOOST and the NMOS gate net while the switch is off, the full supply. The peak of 2.125 V at ff_1v98_125 is the drain-source voltage of XCAS at turn-off, while XPD pulls the cascode node down faster than the gate falls. The peak of 2.084 V at ff_1v98_m40 is the gate-source voltage of XDN at turn-on, when the charge shared from C_B's top plate pulls its bottom plate below vss.
 
-Magic's extraction counts the met4 over met3 field of C_B a second time, as 6.7 fF between the plates (the architecture, section 3.5). The discount that removes it is not built yet, so the rows above run on the undiscounted extraction, which overstates the boost. With the term cut by hand to the 0.99 fF of wiring in one extracted netlist at ss_1v62_m40, sw_ron read 660 ohm against 648 ohm (ngspice in the run folder of `signoff sim signoff/ronmux8.toml sw_ron --corner ss_1v62_m40`, with the edited netlist).
+Magic's extraction counts the met4 over met3 field of C_B a second time, as 6.7 fF between the plates (the architecture, section 3.5). The rows above ran on that extraction, which overstates the boost. The leaf now has its n-tap ring (section 5), and every row runs on the extraction after the discount, which takes 6.701 fF out of the 7.687 fF between C_B's plates. The rows measured so, by the CI run of commit 50f1443, are given in the following table with their worst corners.
+
+| figure | bench | target | worst, corner |
+|---|---|---|---|
+| on-resistance, 0.1 to 1.7 V, after an off phase (ohm) | sw_ron | 700 | 663.1, ss_1v62_m40 |
+| pair voltage held 1 ns, stiff sources (V) | sw_stress | 2.0 | 1.983, ff_1v98_m40 |
+| pair voltage at any instant (V) | sw_stress | 2.2 | 2.138, ff_1v98_125 |
+| on-resistance after 5 us of tracking (ohm) | sw_track | 1000 | 497.2, ss_1v62_125 |
+| in to out coupling, switch off (fF) | sw_off | 1.0 | 1.566, ff_1v98_125 |
+| leakage, 1.7 V to 0.1 V across the open switch (nA) | sw_off | 134 | 7.57, fs_1v62_125 |
+| off conductance, in and out equal (uS) | sw_off | 0.08 | 0.040, fs_1v62_125 |
+| on-resistance after ten 5 us tracks with 5 ns off pulses (ohm) | sw_refresh | 1000 | 725.0, ss_1v62_m40 |
+| transient against operating point of the on-resistance (%) | sw_op | 5 | 0.203, ss_1v62_m40 |
+
+The on-resistance rose by 15 ohm at ss_1v62_m40, the discount's share of it about 12 ohm, as the hand-cut netlist of the earlier run had shown (660 against 648 ohm). The peak of 2.138 V also carries the leaf stress bench's step limit of 17 ps, which section 10 gives.
 
 The sw_track and sw_leakage rows are judged at the five 125 C corners only, since both are set by leakage. sw_track reads the on-resistance at 0.9 and 1.7 V. The sw_refresh row is run at the two slow corners only, since each run simulates 50 us. With 5 ns off pulses the on-resistance after ten cycles was 540 ohm at ss_1v62_125, against 509 ohm in the first cycle, and 716 ohm at ss_1v62_m40 against 648 ohm. Two further runs of the same bench at ss_1v62_125 gave 731 ohm after ten cycles of 2 ns pulses and 514 ohm with 10 ns pulses (`signoff sim signoff/ronmux8.toml sw_refresh --corner ss_1v62_125 --at t_low=2n`, and 10n, on commit 1a59044).
 

@@ -48,27 +48,34 @@ signoff run passes drc, lvs and pex on ronmux8 and its leaves, and the 4:1 and 1
 
 | block | area, um2 |
 |---|---|
-| ronmux4 | 1925.1 |
-| ronmux8 | 3578.8 |
-| ronmux16 | 6761.9 |
+| ronmux4 | 2815 |
+| ronmux8 | 4511.4 |
+| ronmux16 | 7765 |
 
-The area of ronmux8 does not hold the sampling capacitor and the vref decoupling. They are planned above the switch column, the decoupling under the capacitor array's met2 shield, where the column's width of 30.5 um holds the 2 x 2 array of 11.02 um units. With an estimate of 26 um of height for both, the block would be about 4370 um2 against the 5000 um2 of its row.
+The areas were measured by the CI run of commit 50f1443 and hold the sampling capacitor and the vref decoupling, which share one footprint above the switch column, the capacitor array over the decoupling.
 
 The block is extracted with capacitance only. With wire resistance, a 100 ns transient of the extracted ronmux8 at tt took 341 s against 11 s, so the block benches could not run at ten corners within the hour of CI. The wire and contact resistance of a switch is carried by the leaf's own rows, which run on its extraction with resistance.
 
 ## 6. Measured figures
 
-The block rows were measured on the extraction with capacitance only, by the CI run of commit 5c58265 (`.ci/run` in a fresh clone on two cores, `signoff run signoff/ronmux8.toml`, SIGNOFF OPEN). They are given in the following table with the worst corner.
+The block rows were measured on the discounted extraction with capacitance only, by the CI run of commit 50f1443 (`.ci/run` in a fresh clone on two cores with an empty HOME, `signoff run signoff/ronmux8.toml`, SIGNOFF OPEN, exit status 0). They are given in the following table with the worst corner.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| ron_max | 1000 ohm | 507.0 ohm | ss_1v62_m40 |
+| ron_max | 1000 ohm | 519.5 ohm | ss_1v62_m40 |
+| settling | 25 ns | 18.59 ns | ss_1v62_m40 |
+| pedestal | -5 to 5 mV | -2.803 mV | ff_1v98_m40 |
+| pedestal_mc | -5 to 5 mV, 3 sigma of 40 | -1.552 to -1.150 mV | tt |
+| capacitance | 0.97 to 1.03 pF | 1.0037 pF | tt |
+| bottom_plate | -10 to 10 % | +0.49 % | |
 | bbm | above 0 ns | 0.591 ns | ff_1v98_125 |
-| stress | 2.0 V held for 1 ns | 2.268 V, not met | ff_1v98_m40 |
-| stress_peak | 2.2 V | 2.574 V, not met | ff_1v98_125 |
-| area | 5000 um2 | 3578.8 um2 | |
+| moscap_bias | at least 0.5 V | 0.507 V | fs_1v62_m40 |
+| stress | 2.0 V held for 1 ns | 2.269 V, not met | ff_1v98_m40 |
+| stress_peak | 2.2 V | 2.573 V, not met | ff_1v98_125 |
+| area | 5000 um2 | 4511.4 um2 | |
+| isolation | -55 dB | no bench yet | |
 
-The ron bench tracks each channel over a staircase of inputs, 20 ns a point after a 15 ns lead, and reads 256.5 ohm at tt. The leaf's own bench, which reads 37 ns after phase 2 and includes the wire resistance, gives 650 ohm at ss_1v62_m40 against the block's 507 ohm. The difference was not broken down. The sizing engine predicted 609 ohm there, so the second comparison of the engine, which its note leaves open, would not hold within 15 % at that corner with the bench as it is.
+The ron bench tracks each channel over a staircase of inputs, 20 ns a point after a 15 ns lead, and reads 258.6 ohm at tt. The leaf's own bench, which reads 37 ns after phase 2 and includes the wire resistance, gives 663 ohm at ss_1v62_m40 against the block's 520 ohm. The difference was not broken down. The sizing engine predicted 626 ohm there, so the second comparison of the engine, which its note leaves open, would not hold within 15 % at that corner with the bench as it is.
 
 Both stress rows fail inside the decoder slice, never in a switch device. The held figure is the drain-source voltage across the internal node of a series stack, high1 of the decode NOR3 pull-up or low01 of an address NAND2 pull-down, which select changes couple past the rails while the stack is off. The peak figure is the delay node dd, which overshoots vdd when c1 rises on the fast-off path. The slice is to be changed, and both rows stand in the pending list with these figures.
 
@@ -81,7 +88,7 @@ The faults of the block are planted by patches under tests/faults and are listed
 | output_open | the via2 of channel 3's out tap left out | lvs |
 | quarter_width | channel 3 takes a copy of the switch, ronmux_sw_quarter, whose MN fingers are cut to 0.5 um, 1.0 um of gate against 4.0 um, in layout and schematic | spec:ron_max |
 
-The quarter-width copy is made by the patch in the leaf script, which erases the upper three quarters of MN's fingers after the leaf is saved and saves the result under the new name, and in the netlist writer, which adds the copy of the leaf's schematic with XMN at w=1. The copy passes drc and lvs, so only the on-resistance can catch it. In a `signoff run signoff/ronmux8.toml --only faults` of the working tree on the leaf with its n-tap ring, the fault gave ron_max 2216 ohm at ss_1v62_125, and 9 of the 10 corners were past the 1000 ohm limit. The tenth, ff_1v98_m40, read 785 ohm, and tt read 1252 ohm.
+The quarter-width copy is made by the patch in the leaf script, which erases the upper three quarters of MN's fingers after the leaf is saved and saves the result under the new name, and in the netlist writer, which adds the copy of the leaf's schematic with XMN at w=1. The copy passes drc and lvs, so only the on-resistance can catch it. In the CI run of commit 50f1443 the fault gave ron_max 2148 ohm at ss_1v62_125, and 9 of the 10 corners were past the 1000 ohm limit. The tenth, ff_1v98_m40, read 807 ohm.
 
 ## 8. Power-up
 
