@@ -355,3 +355,24 @@ Three samples show only that the target works; their sigmas are not estimates to
 ### 10.7 Tests
 
 tests/pedestal.test holds the bench's timing and address walk, the reading of the leaf's devices and of the models from the log, three hand values worked out in its comments, and the judgement of two-channel waveforms in tests/cases/pedestal_*.data. These hold the larger magnitude at either channel, magnitude against sign, a tie, and pedestals 10 uV past 5 mV and -5 mV and 10 uV inside. Three of the bench's own checks have a case just past their limit, which must fail, and one just inside: a second channel with 0.31 and 0.29 V of drive against the 0.3 V on level, out 1.01 and 0.99 mV from the input at the end of a track, and out moving 51 and 49 uV across the held window. A garbled, missing, short or incomplete waveform, a dark channel and a channel still on after en falls must fail too. A behavioural stand-in block, tests/cases/pedestal_standin.spice with BSIM4 stand-in devices in pedestal_header.spice, is run through the whole command and reads its eight known pedestals, 5.010 mV the worst, and the hand value of its NMOS copy. The report of make mc500 is tested on run folders written by the test: the worst pick of each figure in both orders, a tie, the statistics, a sample missing and a corner missing.
+
+## 11. Isolation
+
+The row isolation asks for -55 dB or less from any input to out at 10 MHz with every channel off and the 1 pF load. The bench isolation, benches/isolation.sp, holds en low and drives each input in turn with 1 V of AC while the others sit at the same DC level. It runs three blocks, with every input and out at 0.1, 0.9 and 1.7 V, and holds out at its level through 1 Gohm, since no channel gives it a DC path. isolation_db is the largest transfer of the 24 cases.
+
+The figures of `signoff sim signoff/ronmux8.toml isolation -j 4` on the discounted extraction of the working tree on commit bc49dad are given in the following table.
+
+| corner | isolation_db | worst case |
+|---|---|---|
+| tt | -55.86 dB | channel 7 at 0.9 V |
+| ss_1v62_m40 | -55.90 dB | channel 7 |
+| ss_1v62_125 | -55.93 dB | channel 7 |
+| ff_1v98_m40 | -55.78 dB | channel 7 |
+| ff_1v98_125 | -55.80 dB | channel 7 |
+| ff_1v62_125 | -51.78 dB, not met | 1.7 V |
+| sf_1v62_m40 | -55.84 dB | channel 7 |
+| sf_1v62_125 | -55.87 dB | channel 7 |
+| fs_1v62_m40 | -55.86 dB | channel 7 |
+| fs_1v62_125 | -50.79 dB, not met | channel 7 at 1.7 V |
+
+At 0.1 and 0.9 V every corner lies between -55.8 and -56.1 dB, which the coupling of the leaf, 1.52 to 1.57 fF, and the block's wiring set. Channel 7, at the top of the column, couples about 0.1 dB more than the others. At 1.7 V and the hot corners of 1.62 V the inputs and out stand above the supply, and the transfer rises by 5 dB at fs_1v62_125, which the coupling alone cannot give. The path was not traced, and the row stands in the pending list with these figures. The series-shunt switch of the architecture, section 8, is the fallback that the plan names. A run of the bench takes 76 s at tt on one core, over the 20 s budget.
