@@ -73,7 +73,7 @@ The block rows were measured on the discounted extraction with capacitance only,
 | stress | 2.0 V held for 1 ns | 2.269 V, not met | ff_1v98_m40 |
 | stress_peak | 2.2 V | 2.573 V, not met | ff_1v98_125 |
 | area | 5000 um2 | 4511.4 um2 | |
-| isolation | -55 dB | no bench yet | |
+| isolation | -55 dB | -50.79 dB, not met, in the CI run of 99e30b0 (section 11) | fs_1v62_125 |
 
 The ron bench tracks each channel over a staircase of inputs, 20 ns a point after a 15 ns lead, and reads 258.6 ohm at tt. The leaf's own bench, which reads 37 ns after phase 2 and includes the wire resistance, gives 663 ohm at ss_1v62_m40 against the block's 520 ohm. The difference was not broken down. The sizing engine predicted 626 ohm there, so the second comparison of the engine, which its note leaves open, would not hold within 15 % at that corner with the bench as it is.
 
@@ -360,7 +360,7 @@ tests/pedestal.test holds the bench's timing and address walk, the reading of th
 
 The row isolation asks for -55 dB or less from any input to out at 10 MHz with every channel off and the 1 pF load. The bench isolation, benches/isolation.sp, holds en low and drives each input in turn with 1 V of AC while the others sit at the same DC level. It runs three blocks, with every input and out at 0.1, 0.9 and 1.7 V, and holds out at its level through 1 Gohm, since no channel gives it a DC path. isolation_db is the largest transfer of the 24 cases.
 
-The figures of `signoff sim signoff/ronmux8.toml isolation -j 4` on the discounted extraction of the working tree on commit bc49dad are given in the following table.
+The figures of `signoff sim signoff/ronmux8.toml isolation -j 4` on the discounted extraction of the working tree on commit bc49dad are given in the following table. The CI run of commit 99e30b0 read the same, -50.79 dB at fs_1v62_125 as the worst.
 
 | corner | isolation_db | worst case |
 |---|---|---|
