@@ -176,6 +176,37 @@ proc ::bbm::select_sources {sequence changes bits edge} {
     return $lines
 }
 
+# Address bits of a block of the given channels
+proc ::bbm::address_bits {channels} {
+    set bits 0
+    while {(1 << $bits) < $channels} {
+        incr bits
+    }
+    return $bits
+}
+
+# Fail unless the stimulus file and the bench's own sources, named in
+# others, drive every port of the cell
+proc ::bbm::check_driven {cell ports stimulus others} {
+    set driven [concat [::stress::stimulus_nodes $stimulus] $others]
+    foreach port $ports {
+        if {$port ni $driven} {
+            error "the stimulus [file tail $stimulus] drives no port $port of $cell"
+        }
+    }
+}
+
+# Open a deck and write its title, includes and the block instance
+proc ::bbm::open_deck {path title header netlist stimulus ports cell} {
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel ".include [file normalize $header]"
+    puts $channel ".include [file normalize $netlist]"
+    puts $channel ".include [file normalize $stimulus]"
+    puts $channel "xdut $ports $cell"
+    return $channel
+}
+
 # Write the init file and the deck into dir. The run writes the on drive of
 # every channel, the larger of its NMOS gate-source and PMOS source-gate
 # voltages, at the simulated instants.
@@ -188,10 +219,7 @@ proc ::bbm::write_deck {dir header netlist stimulus circuit sequence changes sto
 
     set ports  [dict get $circuit ports]
     set probes [dict get $circuit probes]
-    set bits   0
-    while {(1 << $bits) < $channels} {
-        incr bits
-    }
+    set bits   [address_bits $channels]
     foreach code $sequence {
         if {![string is digit -strict $code] || $code >= $channels} {
             error "code $code of the select walk is not a channel of $cell"
@@ -199,15 +227,11 @@ proc ::bbm::write_deck {dir header netlist stimulus circuit sequence changes sto
     }
 
     # ports
-    set driven [::stress::stimulus_nodes $stimulus]
+    set selects {}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend driven sel$bit
+        lappend selects sel$bit
     }
-    foreach port $ports {
-        if {$port ni $driven} {
-            error "the stimulus [file tail $stimulus] drives no port $port of $cell"
-        }
-    }
+    check_driven $cell $ports $stimulus $selects
 
     set saved [list out]
     set lets  {}
@@ -226,12 +250,9 @@ proc ::bbm::write_deck {dir header netlist stimulus circuit sequence changes sto
     }
 
     ::ngspice::init $dir
-    set channel [open [file join $dir bbm.sp] w]
-    puts $channel "* break-before-make of $cell, written by benches/bbm.tcl"
-    puts $channel ".include [file normalize $header]"
-    puts $channel ".include [file normalize $netlist]"
-    puts $channel ".include [file normalize $stimulus]"
-    puts $channel "xdut $ports $cell"
+    set channel [open_deck [file join $dir bbm.sp] \
+        "break-before-make of $cell, written by benches/bbm.tcl" \
+        $header $netlist $stimulus $ports $cell]
     puts $channel ""
     puts $channel "* select walk [join $sequence]"
     puts $channel [join [select_sources $sequence $changes $bits $edge] \n]

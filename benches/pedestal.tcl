@@ -233,22 +233,14 @@ proc ::pedestal::write_deck {dir header netlist stimulus circuit devices events 
 
     set ports  [dict get $circuit ports]
     set probes [dict get $circuit probes]
-    set bits   0
-    while {(1 << $bits) < $channels} {
-        incr bits
-    }
+    set bits   [::bbm::address_bits $channels]
 
     # out is the held node, loaded only by the block's own capacitor
-    set driven [::stress::stimulus_nodes $stimulus]
-    lappend driven en out
+    set others [list en out]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend driven sel$bit
+        lappend others sel$bit
     }
-    foreach port $ports {
-        if {$port ni $driven} {
-            error "the stimulus [file tail $stimulus] drives no port $port of $cell"
-        }
-    }
+    ::bbm::check_driven $cell $ports $stimulus $others
 
     set saved [list out nmos_out pmos_out]
     set lets  [list "let nmos = v(nmos_out)" "let pmos = v(pmos_out)"]
@@ -270,12 +262,9 @@ proc ::pedestal::write_deck {dir header netlist stimulus circuit devices events 
     }
 
     ::ngspice::init $dir
-    set channel [open [file join $dir pedestal.sp] w]
-    puts $channel "* hold pedestal of $cell, written by benches/pedestal.tcl"
-    puts $channel ".include [file normalize $header]"
-    puts $channel ".include [file normalize $netlist]"
-    puts $channel ".include [file normalize $stimulus]"
-    puts $channel "xdut $ports $cell"
+    set channel [::bbm::open_deck [file join $dir pedestal.sp] \
+        "hold pedestal of $cell, written by benches/pedestal.tcl" \
+        $header $netlist $stimulus $ports $cell]
     puts $channel ""
     puts $channel "* en and the address, every channel in turn"
     puts $channel [join [control_sources $events $bits $timing] \n]

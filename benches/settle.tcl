@@ -61,6 +61,7 @@ namespace eval ::settle {
 }
 
 source [file join $::settle::root benches bbm.tcl]
+source [file join $::settle::root ronmux blocknet.tcl]
 
 # ---------------------------------------------------------------------------
 # Events
@@ -241,19 +242,8 @@ proc ::settle::write_deck {dir header netlist events} {
     variable step
     variable limit
 
-    set bits 0
-    while {(1 << $bits) < $channels} {
-        incr bits
-    }
-    set ports {}
-    for {set k 0} {$k < $channels} {incr k} {
-        lappend ports in$k
-    }
-    lappend ports out top
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend ports sel$bit
-    }
-    lappend ports en vref vdd vss
+    set bits  [::blocknet::bits $channels]
+    set ports [::blocknet::ports $channels]
 
     set saved  {out}
     set lets   {}

@@ -205,3 +205,27 @@ proc draw::ports {places} {
         port make [incr index]
     }
 }
+
+# Centre of a port label of a cell, in its own microns, read from its view
+# in the run folder, since findlabel sets no box without a window.
+proc draw::label_centre {cell name} {
+    set channel [open $cell.mag r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set scale 1.0
+    set found {}
+    foreach line $lines {
+        if {[lindex $line 0] eq "magscale"} {
+            set scale [expr {double([lindex $line 2]) / [lindex $line 1]}]
+        }
+        if {[lindex $line 0] eq "rlabel" && [lindex $line end] eq $name} {
+            lappend found $line
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell.mag has [llength $found] labels $name, not one"
+    }
+    lassign [lrange [lindex $found 0] 2 5] x1 y1 x2 y2
+    set lambda [expr {0.01 / $scale}]
+    return [list [expr {($x1 + $x2) * $lambda / 2.0}] [expr {($y1 + $y2) * $lambda / 2.0}]]
+}

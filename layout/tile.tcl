@@ -29,30 +29,6 @@ proc leaf_size {cell} {
     return [list [microns [expr {$x2 - $x1}]] [microns [expr {$y2 - $y1}]]]
 }
 
-# Centre of a port label of a leaf, in its own microns, read from the leaf's
-# view in the run folder, since findlabel sets no box without a window.
-proc label_centre {cell name} {
-    set channel [open $cell.mag r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set scale 1.0
-    set found {}
-    foreach line $lines {
-        if {[lindex $line 0] eq "magscale"} {
-            set scale [expr {double([lindex $line 2]) / [lindex $line 1]}]
-        }
-        if {[lindex $line 0] eq "rlabel" && [lindex $line end] eq $name} {
-            lappend found $line
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$cell.mag has [llength $found] labels $name, not one"
-    }
-    lassign [lrange [lindex $found 0] 2 5] x1 y1 x2 y2
-    set lambda [expr {0.01 / $scale}]
-    return [list [expr {($x1 + $x2) * $lambda / 2.0}] [expr {($y1 + $y2) * $lambda / 2.0}]]
-}
-
 lassign [leaf_size ronmux_dec]    dec_width dec_height
 lassign [leaf_size ronmux_seldrv] select_width select_height
 lassign [leaf_size ronmux_sw]     switch_width switch_height
@@ -65,11 +41,11 @@ if {abs($dec_height - $switch_height) > 1e-6} {
 
 set stubs [dict create]
 foreach name {a0 a1 a2 a3 en_b} {
-    dict set stubs $name [lindex [label_centre ronmux_dec $name] 1]
+    dict set stubs $name [lindex [draw::label_centre ronmux_dec $name] 1]
 }
 set select_inputs [dict create]
 foreach name {sel0 sel1 sel2 sel3 en} {
-    dict set select_inputs $name [lindex [label_centre ronmux_seldrv $name] 1]
+    dict set select_inputs $name [lindex [draw::label_centre ronmux_seldrv $name] 1]
 }
 
 # ---------------------------------------------------------------------------
@@ -159,11 +135,11 @@ set decap_x [expr {$ring_right - $decap_width}]
 set decap_y [expr {$column_top + $guard_width + $gap}]
 place ronmux_decap $decap_x $decap_y
 
-lassign [label_centre ronmux_decap vref] vref_x vref_y
+lassign [draw::label_centre ronmux_decap vref] vref_x vref_y
 set vref_y [expr {$decap_y + $vref_y}]
 draw::hwire metal1 $vref_y 0 [expr {$decap_x + $vref_x}] 0.34
 
-set decap_vss [expr {$decap_y + [lindex [label_centre ronmux_decap vss] 1]}]
+set decap_vss [expr {$decap_y + [lindex [draw::label_centre ronmux_decap vss] 1]}]
 draw::vwire metal2 $strap_x [expr {$column_top + $guard_width / 2.0}] $decap_vss $lane_width
 draw::via1 $strap_x $decap_vss
 
@@ -175,13 +151,13 @@ draw::via1 $strap_x $decap_vss
 # the out bus, which runs up to meet it. The vss strap runs on up the right
 # edge and meets the array's met2 shield in metal2.
 set out_bus_x [expr {$switch_x + $out_x}]
-lassign [label_centre ronmux_cap bottom] tab_x tab_y
+lassign [draw::label_centre ronmux_cap bottom] tab_x tab_y
 set cap_x [expr {$out_bus_x - $tab_x}]
 set cap_y [expr {$decap_y + 0.80}]
 place ronmux_cap $cap_x $cap_y
 set tab_end [expr {$cap_y + $tab_y - 0.10}]
 
-lassign [label_centre ronmux_cap top] top_x top_y
+lassign [draw::label_centre ronmux_cap top] top_x top_y
 set top_x [expr {$cap_x + $top_x}]
 set top_y [expr {$cap_y + $top_y}]
 

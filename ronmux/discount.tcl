@@ -16,6 +16,7 @@ namespace eval ::discount {
 }
 
 source [file join $::discount::root ronmux kit.tcl]
+source [file join $::discount::root ronmux netlist.tcl]
 source [file join $::discount::root ronmux capacitor.tcl]
 
 # ---------------------------------------------------------------------------
@@ -68,42 +69,6 @@ proc ::discount::femto {farads} {
 # ---------------------------------------------------------------------------
 # Netlist
 # ---------------------------------------------------------------------------
-
-proc ::discount::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Cards as dicts of first line, every line number and joined text. Comment
-# and blank lines belong to no card and are never changed.
-proc ::discount::cards {path lines} {
-    set cards {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
-            continue
-        }
-        if {[string index $trimmed 0] eq "+"} {
-            if {[llength $cards] == 0} {
-                error "$path line $number continues no line"
-            }
-            set card [lindex $cards end]
-            dict lappend card lines $number
-            dict append card text " [string trim [string range $trimmed 1 end]]"
-            lset cards end $card
-            continue
-        }
-        lappend cards [dict create first $number lines [list $number] text $trimmed]
-    }
-    return $cards
-}
 
 proc ::discount::tokens {text} {
     return [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $text =]]
@@ -163,7 +128,7 @@ proc ::discount::mim {path number tokens} {
 # it lies far from any MIM device.
 proc ::discount::parse {path} {
     variable model
-    set text  [read_text $path]
+    set text  [::netlist::read_text $path]
     set lines [split $text \n]
     if {[string index $text end] eq "\n"} {
         set lines [lrange $lines 0 end-1]
@@ -172,7 +137,7 @@ proc ::discount::parse {path} {
     set devices    {}
     set capacitors {}
     set cell       ""
-    foreach card [cards $path $lines] {
+    foreach card [::netlist::spans $path $lines] {
         set number [dict get $card first]
         set tokens [tokens [dict get $card text]]
         set head   [lindex $tokens 0]
