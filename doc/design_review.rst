@@ -94,9 +94,9 @@ given in the following table.
        limit is split into 2.0 V held for 1 ns and 2.2 V at any instant.
      - Stress bench with stiff 0.1 V and 1.7 V sources and full-scale
        turn-ons in both directions, at every corner.
-     - For the leaf, as sw_stress. The block stress bench runs on ronmux8;
-       its switch devices stay within both rows, and the rows fail inside
-       the decoder slice (2.268 V held, 2.574 V peak).
+     - For the leaf, as sw_stress, and for the block as stress and
+       stress_peak of ronmux8, which hold at every corner with the decoder
+       slice's keepers (1.984 V held, 2.145 V peak).
    * - R2
      - The cascode of the gate pull-down is overstressed for inputs above
        VDD - Vth.
@@ -131,9 +131,11 @@ given in the following table.
        every bench starts with en low (the architecture, section 1).
      - A power-up case of the block ron bench with en high, which shows
        and documents the behaviour.
-     - In part. The block stress bench starts with en high and sel = 3 and
-       holds the channel's pair voltages before its first off phase; the
-       on-resistance in that state is not printed as a figure.
+     - The powerup bench of the block, as the stretch rows powerup_ron and
+       powerup_ron_after_reset at tt and ss_1v62_m40, with the datasheet
+       statement in the block tiling note, section 8. The block stress
+       bench starts with en high and sel = 3 and holds the channel's pair
+       voltages before its first off phase.
    * - R5
      - A DC or operating-point bench cannot see the bootstrap.
      - C_B is open at DC, so an operating point of a 3/6 um gate reads

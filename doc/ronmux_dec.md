@@ -105,7 +105,7 @@ Inside the select-line band, x 0.40 to 8.40 um, the slice has metal2 only in its
 
 ronmux_seldrv is drawn on a 10.90 by 7.48 um frame with the same rails. Its thirteen inverters stand in one row, paired on shared source columns: for each bit a buffer pair makes sel_b and the true line, and two neighbouring bits share a pair for their complement lines. The inputs arrive on metal2 tracks in the gap between the NMOS and PMOS rows. The outputs leave their drain columns on metal2 tracks over the PMOS row, four levels in all, to metal3 stubs of 0.40 um width on the select-line pitch, which reach the top edge.
 
-Both cells pass the KLayout deck and Magic's full rules, and both match their schematics (`signoff run build/dec/dec.toml --only drc,lvs` on a private configuration that lists the two cells with parasitics = "rc"; LVS merges the two fingers of XNC2 into the schematic's one device). The sign-off gives their bounding boxes as 166.34 and 82.24 um2, because the p+ implant that Magic writes around the bottom tap reaches 0.065 um below the frame, as it does in ronmux_sw. `signoff extract build/dec/dec.toml ronmux_dec ronmux_seldrv` gives 44.7 fF of wiring in the slice, with 420 wiring resistors, and 33.3 fF in the driver. The slice is 2.10 um wider than before, which takes ronmux8 from 3578.8 to 3821.1 um2.
+Both cells pass the KLayout deck and Magic's full rules, and both match their schematics (`signoff run build/dec/dec.toml --only drc,lvs` on a private configuration that lists the two cells with parasitics = "rc"; LVS merges the two fingers of XNC2 into the schematic's one device). The sign-off gives their bounding boxes as 166.34 and 82.24 um2, because the p+ implant that Magic writes around the bottom tap reaches 0.065 um below the frame, as it does in ronmux_sw. `signoff extract build/dec/dec.toml ronmux_dec ronmux_seldrv` gives 44.7 fF of wiring in the slice, with 420 wiring resistors, and 33.3 fF in the driver. The slice is 2.10 um wider than before, which took ronmux8 from 3578.8 to 3821.1 um2 before the sampling capacitor and the decoupling were placed, and takes the present block from 4511.4 to 4809.1 um2.
 
 ## 6. Measured figures
 
@@ -137,24 +137,26 @@ The schematic figures come from `make slice`, which runs the bench at the three 
 
 The phase 2 delay is 2 to 8 % shorter than in the previous slice in the schematic and 11 to 13 % shorter after extraction. The turn-on from a sel edge is within 2 % of the previous one in both, and t_select grew by 0.03 to 0.05 ns with the keepers' gates on the address lines. In the extraction the true line s0 crosses 50 % 0.13 to 0.27 ns after s0_b when sel0 rises and 0.05 to 0.15 ns before it when sel0 falls. Each extracted run, with sixteen extracted slices of 420 wiring resistors each, took 701 to 797 s on one core, against about 6 minutes for the previous slice.
 
-The block rows were measured on the extracted ronmux8 with `signoff sim signoff/ronmux8.toml BENCH --corner CORNER`, one corner at a time, after `make layout blocks` and `signoff run signoff/ronmux8.toml --only drc,lvs,pex`. They are given in the following table. The pair of a stress figure names the two nets, X_k standing for the net X of channel k.
+The block rows were measured on the extracted ronmux8 of commit 2b6d117, with its sampling capacitor and vref decoupling, by `signoff run signoff/ronmux8.toml --only spec`. They are given in the following table. The pair of a stress figure names the two nets, X_k standing for the net X of channel k.
 
 | corner | stress, held (V) | pair | stress_peak (V) | pair | bbm gap (ns) | turn-on from sel (ns) | turn-on from en (ns) | ron_max (ohm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.847 | ee_2 to phase2_b_2 | 1.983 | s1 to vdd | 0.819 | 1.779 | 1.869 | 256.5 |
-| ss_1v62_m40 | 1.705 | switch 0 gate to out | 1.917 | ee_3 to vss | 1.366 | 2.677 | 2.761 | 507.2 |
-| ss_1v62_125 | 1.705 | switch 0 gate to out | 1.806 | s1 to vss | 1.202 | 2.648 | 2.843 | 443.0 |
-| ff_1v98_m40 | 1.984 | switch 3 boost_drive to phase1_3 | 2.145 | ee_1 to vss | 0.568 | 1.255 | 1.307 | 159.9 |
-| ff_1v98_125 | 1.984 | switch 4 boost_drive to gate | 2.132 | vdd to r1_3 | 0.655 | 1.472 | 1.548 | 249.5 |
-| ff_1v62_125 | 1.705 | switch 0 gate to out | 1.769 | switch 7 cb_bottom to in7 | 0.873 | 1.881 | 1.993 | 320.2 |
-| sf_1v62_m40 | 1.705 | switch 0 gate to out | 1.903 | ee_3 to vss | 1.273 | 2.386 | 2.440 | 338.6 |
-| sf_1v62_125 | 1.705 | switch 0 gate to out | 1.792 | s1 to vdd | 1.061 | 2.232 | 2.373 | 351.2 |
-| fs_1v62_m40 | 1.706 | switch 0 gate to out | 1.895 | ee_5 to vss | 0.983 | 2.068 | 2.175 | 380.9 |
-| fs_1v62_125 | 1.705 | switch 0 gate to out | 1.808 | s1 to vss | 0.972 | 2.208 | 2.380 | 402.3 |
+| tt | 1.847 | ee_7 to phase2_b_7 | 1.983 | s1 to vdd | 0.818 | 1.778 | 1.871 | 258.9 |
+| ss_1v62_m40 | 1.703 | switch 2 gate to out | 1.917 | ee_3 to vss | 1.366 | 2.678 | 2.764 | 519.2 |
+| ss_1v62_125 | 1.704 | switch 7 gate to in7 | 1.808 | s1 to vss | 1.205 | 2.648 | 2.846 | 446.6 |
+| ff_1v98_m40 | 1.984 | phase1_3 to switch 3 boost_drive | 2.145 | ee_6 to vss | 0.567 | 1.255 | 1.309 | 161.0 |
+| ff_1v98_125 | 1.984 | d_5 to phase1_b_5 | 2.130 | vdd to r1_3 | 0.658 | 1.472 | 1.550 | 250.8 |
+| ff_1v62_125 | 1.702 | switch 2 gate to out | 1.771 | switch 7 cb_bottom to in7 | 0.876 | 1.880 | 1.995 | 322.6 |
+| sf_1v62_m40 | 1.703 | switch 2 gate to out | 1.903 | ee_1 to vss | 1.271 | 2.389 | 2.443 | 343.3 |
+| sf_1v62_125 | 1.703 | switch 5 gate to in5 | 1.792 | s1 to vdd | 1.062 | 2.233 | 2.376 | 353.6 |
+| fs_1v62_m40 | 1.703 | switch 3 gate to out | 1.895 | ee_6 to vss | 0.984 | 2.072 | 2.178 | 389.3 |
+| fs_1v62_125 | 1.703 | switch 2 gate to in2 | 1.808 | s1 to vss | 0.973 | 2.208 | 2.383 | 406.4 |
 
-Both stress rows hold at every corner, against 2.0 and 2.2 V. The held figure at the fast corners, 1.984 V, lies in the switch: it is the full 1.98 V supply between XBOOST's gate and a net of the channel, which the switch's design note gives as 1.983 V for the leaf. The peaks at the fast corners are the overshoot of ee past vdd when e1 rises on the reset edge, the undershoot of r1 below vss when XNC1 turns off, and the select line s1, which the falling complement lines beside it pull 0.16 V below vss before its own second inverter turns; the line did so by 2.148 V in the previous block as well. The least gap of the bbm row is 0.568 ns at ff_1v98_m40, against 0.594 ns before, and the turn-on from a sel edge is 0.03 to 0.09 ns longer than before at the three corners where the previous block was run in this work, 2.677 against 2.596 ns at ss_1v62_m40. ron_max is that of the previous block within 0.3 ohm. Each stress run took 28 to 46 s, 362 s for the ten corners; each bbm run 14 to 20 s, 170 s in all; and each ron run 26 to 52 s, 347 s in all.
+Both stress rows hold at every corner, against 2.0 and 2.2 V. The held figure at the fast corners, 1.984 V, is the full 1.98 V supply across one device, between phase1 and boost_drive in switch 3 at ff_1v98_m40 and between d and phase1_b in slice 5 at ff_1v98_125. The switch's design note gives the first pair as 1.983 V for the leaf. The peaks at the fast corners are the overshoot of ee past vdd when e1 rises on the reset edge, the undershoot of r1 below vss when XNC1 turns off, and the select line s1, which the edges of the complement lines beside it pull past a rail before its own second inverter turns. The least gap of the bbm row is 0.567 ns at ff_1v98_m40. In the CI run of commit 99e30b0 the previous slice gave 0.591 ns at ff_1v98_125, 2.269 V held and 2.573 V at any instant, on the same block.
 
-The least gap lies in a change from channel 0 to channel 1 at every corner but tt, where it lies in the change from 4 to 5; both change only sel0 with the old channel at 0.1 V and the new one at 1.7 V.
+The least gap lies in a change from channel 0 to channel 1 at every corner but sf_1v62_m40, where it lies in the change from 4 to 5. Both change only sel0 with the old channel at 0.1 V and the new one at 1.7 V.
+
+The same rows were first measured in this work on the block of commit 30e6af6, which had neither the capacitor nor the decoupling, with `signoff sim` one corner at a time. They differed from the table above by at most 2 mV in the stress rows, 3 ps in the gap and 12 ohm in ron_max.
 
 ## 7. Pair voltages in the block
 
@@ -194,7 +196,7 @@ The first layout met both rows at every corner, but turned on 0.28 ns later than
 - The held figure of 1.984 V at the fast corners is the switch's full-supply pair, 16 mV under the row.
 - The phase 2 delay is up to 8 % shorter than before in the schematic slice bench and up to 13 % after extraction, 1.202 against 1.376 ns at ff_1v98_m40. It does not grow, so the settling budget loses nothing to it, and the stress bench, which holds the case of fix R1 with stiff sources, met its rows with it. A longer XNE2 would restore it at the cost of some of the ee margin.
 - The bench runs the switch as its schematic. The minimum en low pulse of the block is the switch's 5 ns plus the slice's turn-off and turn-on delays. It was not measured as a bench figure.
-- The behaviour with en high from power-up (fix R4) is judged for pair voltages only, inside the block stress bench, whose figures of section 6 include it. In that case at ff_1v98_m40, phase 2 of channel 3 rises during the supply ramp before phase 1, since e1 has not charged and the short XPE2 holds ee at vdd, and the channel's NMOS gate settles at 1.1 V without a boost, where the previous slice boosted it to 2.5 V. Fix R4 asks en to be low for 20 ns after power-up. Mismatch between slices (make mc500) was not simulated.
+- The behaviour with en high from power-up (fix R4) is judged for pair voltages inside the block stress bench, whose figures of section 6 include it, and for the on-resistance by the powerup bench of the block (the document ronmux block tiling, section 8). In that case at ff_1v98_m40, phase 2 of channel 3 rises during the supply ramp before phase 1, since e1 has not charged and the short XPE2 holds ee at vdd, and the channel's NMOS gate settles at 1.1 V without a boost, where the previous slice boosted it to 2.5 V. Fix R4 asks en to be low for 20 ns after power-up. Mismatch between slices (make mc500) was not simulated.
 - The address glitch filtering of section 3 was reasoned from the delays, not measured with a multi-bit change.
 - The keepers were judged in ronmux8, where a3 is constant and XKA3 never switches. Their action in ronmux16 follows that of XKA0 but was not simulated; ronmux4 and ronmux16 pass drc and lvs with the slice (`signoff run signoff/ronmux_tiles.toml --only drc,lvs`).
 - `make slice` runs the bench on the schematics at the three corners of section 6. The extracted runs are not a make target.

@@ -11,14 +11,15 @@ The ports of ronmux8 are given in the following table. The 4:1 and 16:1 blocks h
 | port | layer | function |
 |---|---|---|
 | in0 .. in7 | metal4, left edge | channel inputs, 0.1 to 1.7 V |
-| out | metal3, top of the out bus | common output |
+| out | metal3, top of the out bus | common output, the bottom plate of the sampling capacitor |
+| top | metal4, on the capacitor array | top plate of the sampling capacitor, held by the ADC |
 | sel0, sel1, sel2 | metal2, left edge of the select driver | channel address |
 | en | metal2, left edge of the select driver | 1 tracks the addressed channel, 0 opens every channel |
 | vref | metal1, left edge above the column | ADC reference, 1.14 to 1.98 V, decoupled inside the block |
 | vdd | metal3, top of the vdd line | supply, 1.62 to 1.98 V |
 | vss | metal2, top of the vss strap | ground and substrate |
 
-The bottom of vref's range keeps every decoupling device 0.5 V beyond its threshold at every corner, and the top is the 2.0 V that a gate may hold, less 20 mV, as the stress row gives it. The decoupling array's design note, section 4, gives both. The sampling capacitor is not drawn yet, so top is not a port of the present block, and every bench holds vref at vdd.
+The bottom of vref's range keeps every decoupling device 0.5 V beyond its threshold at every corner, and the top is the 2.0 V that a gate may hold, less 20 mV, as the stress row gives it. The decoupling array's design note, section 4, gives both. Every bench holds vref at vdd and top at 0.9 V.
 
 ## 3. Floorplan
 
@@ -26,7 +27,7 @@ The select driver ronmux_seldrv sits at the bottom left. Each row above it holds
 
 | item | place |
 |---|---|
-| decoder slice | x from 0 to its width, 11.05 um |
+| decoder slice | x from 0 to its width, 13.00 um |
 | left guard strip | 0.50 um right of the slice, 0.48 um wide |
 | channel switch | 1.50 um right of the slice |
 | right guard strip | 0.50 um right of the switch |
@@ -48,36 +49,36 @@ signoff run passes drc, lvs and pex on ronmux8 and its leaves, and the 4:1 and 1
 
 | block | area, um2 |
 |---|---|
-| ronmux4 | 2815 |
-| ronmux8 | 4511.4 |
-| ronmux16 | 7765 |
+| ronmux4 | 3001 |
+| ronmux8 | 4809.1 |
+| ronmux16 | 8287 |
 
-The areas were measured by the CI run of commit 50f1443 and hold the sampling capacitor and the vref decoupling, which share one footprint above the switch column, the capacitor array over the decoupling.
+The areas were measured on commit 2b6d117, ronmux8 by `signoff run signoff/ronmux8.toml --only drc,lvs,pex` and the others by `signoff run signoff/ronmux_tiles.toml --only drc,lvs`. They hold the sampling capacitor and the vref decoupling, which share one footprint above the switch column, the capacitor array over the decoupling.
 
 The block is extracted with capacitance only. With wire resistance, a 100 ns transient of the extracted ronmux8 at tt took 341 s against 11 s, so the block benches could not run at ten corners within the hour of CI. The wire and contact resistance of a switch is carried by the leaf's own rows, which run on its extraction with resistance.
 
 ## 6. Measured figures
 
-The block rows were measured on the discounted extraction with capacitance only, by the CI run of commit 50f1443 (`.ci/run` in a fresh clone on two cores with an empty HOME, `signoff run signoff/ronmux8.toml`, SIGNOFF OPEN, exit status 0). They are given in the following table with the worst corner.
+The block rows were measured on the discounted extraction with capacitance only, by `signoff run signoff/ronmux8.toml --only spec` on commit 2b6d117, whose decoder slice has keepers on its stack nodes (the document ronmux_dec decoder slice, section 7). They are given in the following table with the worst corner.
 
 | row | limit | worst | corner |
 |---|---|---|---|
-| ron_max | 1000 ohm | 519.5 ohm | ss_1v62_m40 |
-| settling | 25 ns | 18.59 ns | ss_1v62_m40 |
-| pedestal | -5 to 5 mV | -2.803 mV | ff_1v98_m40 |
-| pedestal_mc | -5 to 5 mV, 3 sigma of 40 | -1.552 to -1.150 mV | tt |
+| ron_max | 1000 ohm | 519.2 ohm | ss_1v62_m40 |
+| settling | 25 ns | 18.35 ns | ss_1v62_m40 |
+| pedestal | -5 to 5 mV | -2.718 mV | ff_1v98_m40 |
+| pedestal_mc | -5 to 5 mV, 3 sigma of 40 | -1.362 to -0.964 mV | tt |
 | capacitance | 0.97 to 1.03 pF | 1.0037 pF | tt |
 | bottom_plate | -10 to 10 % | +0.49 % | |
-| bbm | above 0 ns | 0.591 ns | ff_1v98_125 |
+| bbm | above 0 ns | 0.567 ns | ff_1v98_m40 |
 | moscap_bias | at least 0.5 V | 0.507 V | fs_1v62_m40 |
-| stress | 2.0 V held for 1 ns | 2.269 V, not met | ff_1v98_m40 |
-| stress_peak | 2.2 V | 2.573 V, not met | ff_1v98_125 |
-| area | 5000 um2 | 4511.4 um2 | |
-| isolation | -55 dB | -50.79 dB, not met, in the CI run of 99e30b0 (section 11) | fs_1v62_125 |
+| stress | 2.0 V held for 1 ns | 1.984 V | ff_1v98_125 |
+| stress_peak | 2.2 V | 2.145 V | ff_1v98_m40 |
+| area | 5000 um2 | 4809.1 um2 | |
+| isolation | -55 dB | -50.80 dB, not met (section 11) | fs_1v62_125 |
 
-The ron bench tracks each channel over a staircase of inputs, 20 ns a point after a 15 ns lead, and reads 258.6 ohm at tt. The leaf's own bench, which reads 37 ns after phase 2 and includes the wire resistance, gives 663 ohm at ss_1v62_m40 against the block's 520 ohm. The difference was not broken down. The sizing engine predicted 626 ohm there, so the second comparison of the engine, which its note leaves open, would not hold within 15 % at that corner with the bench as it is.
+The ron bench tracks each channel over a staircase of inputs, 20 ns a point after a 15 ns lead, and reads 258.9 ohm at tt. The leaf's own bench, which reads 37 ns after phase 2 and includes the wire resistance, gives 663 ohm at ss_1v62_m40 against the block's 519 ohm. The difference was not broken down. The sizing engine predicted 626 ohm there, so the second comparison of the engine, which its note leaves open, would not hold within 15 % at that corner with the bench as it is.
 
-Both stress rows fail inside the decoder slice, never in a switch device. The held figure is the drain-source voltage across the internal node of a series stack, high1 of the decode NOR3 pull-up or low01 of an address NAND2 pull-down, which select changes couple past the rails while the stack is off. The peak figure is the delay node dd, which overshoots vdd when c1 rises on the fast-off path. The slice is to be changed, and both rows stand in the pending list with these figures.
+Both stress rows hold at every corner. The held figure, 1.984 V at both fast corners, is the full 1.98 V supply across one device, phase1 to boost_drive of switch 3 at ff_1v98_m40 and d to phase1_b of slice 5 at ff_1v98_125. The peak, 2.145 V at ff_1v98_m40, is the delay node ee of slice 6 below vss. The previous slice failed both rows in the CI run of commit 99e30b0, with 2.269 V held across the floating internal node of a series stack and a peak of 2.573 V on its delay node dd. The slice's design note, sections 6 and 7, gives the figures of every corner and the candidates tried.
 
 ## 7. Faults
 
@@ -94,45 +95,45 @@ The quarter-width copy is made by the patch in the leaf script, which erases the
 
 en must be low for at least 20 ns after vdd reaches 1.62 V, as the architecture, section 1, states for the datasheet. A switch charges its bootstrap capacitor C_B only while its channel is off, so a channel selected with en high from power-up is not boosted until its first off phase (fix R4 of the design review). The bench powerup, benches/powerup.sp, shows both states on the extracted block. vdd, en and sel = 3 rise together in 10 ns, and channel 3 tracks 0.1, 0.9 and 1.7 V for 20 ns each, walked up (rising = 1) or walked down (rising = 0). en is then low for 20 ns, and the same three inputs follow. Two copies of the block share every input, out is held 10 mV below the input in one and 10 mV above it in the other, and the difference of their out currents gives the on-resistance, read over the 2 ns that end 0.5 ns before the end of each point. The bench also prints the gate drive, the voltage of the NMOS gate above the input.
 
-Before the first off phase the NMOS gate is joined to C_B's top plate through the boost switch, and the top plate is lifted only by the precharge device XPRE, whose gate is the NMOS gate, so that it conducts as a diode from vdd. At the first point the gate stood at 1.12 V at tt and 0.81 V at ss_1v62_m40. The channel therefore works as a plain gate whose NMOS sees less than vdd: the PMOS carries 1.7 V, the NMOS 0.1 V, and at 0.9 V neither device is well on. What C_B holds also depends on the order of the inputs. Walked up, the charge taken at 0.1 V lifts the gate when the input rises. Walked down from 1.7 V, C_B holds almost nothing and the gate falls with the input.
+On the supply ramp phase 2 of the selected channel rises before phase 1, since the node e1 of the phase 2 delay has not charged and the reset device XPE2 holds ee at vdd (the slice's design note, section 8). The bottom-plate switch therefore ties C_B to the input before C_B has been charged. In a run of the bench at tt, walked down, with the phase lines written (ngspice in a run folder, outside the bench), phase2 crossed 0.9 V at 7.23 ns and phase1 at 7.67 ns, and C_B held 0.41 V at the end of the first point and 0.48 V at the end of the second. The boost switch XBOOST, whose gate boost_drive phase 1 ties to the bottom plate, then sees no more than that between source and gate and stays off. The NMOS gate is left with its own capacitance and the precharge device XPRE, which lifts it only slowly. The channel therefore works as a plain gate whose NMOS sees less than vdd: the PMOS carries 1.7 V, the NMOS 0.1 V, and at 0.9 V neither device is well on. What the gate holds also depends on the order of the inputs. Walked up, the gate takes its charge at 0.1 V and keeps about 1 V of drive as the input rises. Walked down from 1.7 V, the gate falls with the input and is left near its threshold at 0.9 V.
 
 ### 8.1 Measured figures
 
-The rows powerup_ron and powerup_ron_after_reset of the configuration run the bench at tt, the reference corner of the ron bench, and at ss_1v62_m40, the corner of the review's finding, each with the inputs walked up and down. They are stretch rows without a limit, since no row of the specification applies to a channel before its first off phase. The on-resistance of channel 3 is given in the following table, measured by `signoff sim signoff/ronmux8.toml powerup` on the extraction of the layout of commit 30e6af6, with capacitance only.
+The rows powerup_ron and powerup_ron_after_reset of the configuration run the bench at tt, the reference corner of the ron bench, and at ss_1v62_m40, the corner of the review's finding, each with the inputs walked up and down. They are stretch rows without a limit, since no row of the specification applies to a channel before its first off phase. The on-resistance of channel 3 is given in the following table, measured by `signoff run signoff/ronmux8.toml --only spec` on the extraction of the layout of commit 2b6d117, with capacitance only.
 
 | corner | inputs | phase | 0.1 V | 0.9 V | 1.7 V |
 |---|---|---|---|---|---|
-| tt | up | from power-up | 564 ohm | 1124 ohm | 352 ohm |
-| tt | up | after 20 ns of en low | 224 ohm | 256 ohm | 233 ohm |
-| tt | down | from power-up | 567 ohm | 3808 ohm | 352 ohm |
-| tt | down | after 20 ns of en low | 227 ohm | 260 ohm | 235 ohm |
-| ss_1v62_m40 | up | from power-up | 39.1 kohm | 179 kohm | 368 ohm |
-| ss_1v62_m40 | up | after 20 ns of en low | 232 ohm | 293 ohm | 368 ohm |
-| ss_1v62_m40 | down | from power-up | 59.8 kohm | 3.21 Mohm | 368 ohm |
-| ss_1v62_m40 | down | after 20 ns of en low | 237 ohm | 301 ohm | 368 ohm |
+| tt | up | from power-up | 569 ohm | 1157 ohm | 352 ohm |
+| tt | up | after 20 ns of en low | 225 ohm | 258 ohm | 236 ohm |
+| tt | down | from power-up | 575 ohm | 49.7 kohm | 352 ohm |
+| tt | down | after 20 ns of en low | 228 ohm | 262 ohm | 238 ohm |
+| ss_1v62_m40 | up | from power-up | 156 kohm | 912 kohm | 368 ohm |
+| ss_1v62_m40 | up | after 20 ns of en low | 234 ohm | 297 ohm | 368 ohm |
+| ss_1v62_m40 | down | from power-up | 2.90 kohm | 3.21 Mohm | 368 ohm |
+| ss_1v62_m40 | down | after 20 ns of en low | 239 ohm | 305 ohm | 368 ohm |
 
 The gate drive of the same runs is given in the following table, in volts.
 
 | corner | inputs | phase | 0.1 V | 0.9 V | 1.7 V |
 |---|---|---|---|---|---|
 | tt | up | from power-up | 1.02 | 0.98 | 0.54 |
-| tt | up | after 20 ns of en low | 1.61 | 1.57 | 1.13 |
-| tt | down | from power-up | 1.02 | 0.86 | 0.42 |
-| tt | down | after 20 ns of en low | 1.59 | 1.55 | 1.13 |
-| ss_1v62_m40 | up | from power-up | 0.71 | 0.78 | 0.12 |
-| ss_1v62_m40 | up | after 20 ns of en low | 1.46 | 1.42 | 0.76 |
-| ss_1v62_m40 | down | from power-up | 0.70 | 0.11 | -0.68 |
-| ss_1v62_m40 | down | after 20 ns of en low | 1.44 | 1.40 | 0.70 |
+| tt | up | after 20 ns of en low | 1.60 | 1.56 | 1.12 |
+| tt | down | from power-up | 1.02 | 0.11 | -0.56 |
+| tt | down | after 20 ns of en low | 1.58 | 1.54 | 1.12 |
+| ss_1v62_m40 | up | from power-up | 0.66 | 0.72 | 0.11 |
+| ss_1v62_m40 | up | after 20 ns of en low | 1.45 | 1.41 | 0.75 |
+| ss_1v62_m40 | down | from power-up | 0.85 | -0.16 | -0.89 |
+| ss_1v62_m40 | down | after 20 ns of en low | 1.43 | 1.39 | 0.70 |
 
-Three further corners were run once in each order with `signoff sim signoff/ronmux8.toml powerup --corner NAME --at rising=1`, and rising=0, on the same extraction. Each read less than ss_1v62_m40 before the first off phase, as the following table gives with the worst point of either order.
+Three further corners were run in each order with `signoff sim signoff/ronmux8.toml powerup --corner NAME --at rising=1,0` on the same extraction. The following table gives the worst point of either order. sf_1v62_m40 read higher than ss_1v62_m40 before the first off phase.
 
 | corner | from power-up | after 20 ns of en low |
 |---|---|---|
-| sf_1v62_m40 | 14.7 kohm at 0.9 V, walked down | 369 ohm at 1.7 V |
+| sf_1v62_m40 | 4.12 Mohm at 0.9 V, walked down | 370 ohm at 1.7 V |
 | fs_1v62_m40 | 118 kohm at 0.9 V, walked down | 302 ohm at 1.7 V |
-| ss_1v62_125 | 1.83 kohm at 0.9 V, walked down | 439 ohm at 0.9 V |
+| ss_1v62_125 | 4.12 kohm at 0.9 V, walked down | 444 ohm at 0.9 V |
 
-The figures before the first off phase move with time, since XPRE goes on lifting the gate. With 60 ns points (`--at t_point=60n` at tt, walked up) channel 3 read 823 ohm at 0.9 V against 1124 ohm. A slow supply does not help: with a 1 us ramp (`--at t_rise=1u` at ss_1v62_m40, walked down) it read 3.21 Mohm at 0.9 V and 93.4 kohm at 0.1 V. With 5, 10 and 20 mV between out and the input the bench read 3.22, 3.21 and 3.20 Mohm at ss_1v62_m40, walked down, at 0.9 V. Each run of the bench took 14.1 to 16.3 s of ngspice on one core at tt (four runs on a shared machine), within the 20 s budget of the architecture, section 8, and the two rows make four runs together.
+The figures before the first off phase move with time, since XPRE goes on lifting the gate. With 60 ns points (`--at t_point=60n` at tt) channel 3 read 830 ohm at 0.9 V walked up, against 1157 ohm, and 49.8 kohm walked down. A slow supply does not help: with a 1 us ramp (`--at t_rise=1u` at ss_1v62_m40, walked down) it read 3.21 Mohm at 0.9 V and 245 kohm at 0.1 V. With 5 and 20 mV between out and the input the bench read 3.21 and 3.19 Mohm at ss_1v62_m40, walked down, at 0.9 V, against 3.21 Mohm with 10 mV. These runs were made on commit 2b6d117 with the working tree's pending list changed. Each run of the bench took 14.1 to 16.3 s of ngspice on one core at tt (four runs on a shared machine, with the previous slice), within the 20 s budget of the architecture, section 8, and the two rows make four runs together.
 
 ### 8.2 Comparisons
 
@@ -140,20 +141,20 @@ After 20 ns of en low the channel reads as in the ron bench, whose off phase is 
 
 | corner | input | powerup, after 20 ns of en low | ron bench | difference |
 |---|---|---|---|---|
-| tt | 0.1 V | 223.6 ohm | 223.8 ohm | -0.1 % |
-| tt | 0.9 V | 255.8 ohm | 256.5 ohm | -0.2 % |
-| tt | 1.7 V | 233.3 ohm | 209.9 ohm | +11.1 % |
-| ss_1v62_m40 | 0.1 V | 232.1 ohm | 232.7 ohm | -0.2 % |
-| ss_1v62_m40 | 0.9 V | 292.9 ohm | 296.0 ohm | -1.1 % |
-| ss_1v62_m40 | 1.7 V | 367.6 ohm | 367.3 ohm | +0.1 % |
+| tt | 0.1 V | 224.7 ohm | 225.1 ohm | -0.2 % |
+| tt | 0.9 V | 257.9 ohm | 258.9 ohm | -0.4 % |
+| tt | 1.7 V | 236.4 ohm | 213.0 ohm | +11.0 % |
+| ss_1v62_m40 | 0.1 V | 233.7 ohm | 234.1 ohm | -0.2 % |
+| ss_1v62_m40 | 0.9 V | 296.6 ohm | 299.9 ohm | -1.1 % |
+| ss_1v62_m40 | 1.7 V | 367.7 ohm | 367.4 ohm | +0.1 % |
 
-At 1.7 V and tt the boosted gate creeps up while the input sits above the level to which the bottom-plate switch lets C_B follow it. The ron bench reaches 1.7 V through steps of 0.1 V every 20 ns, and this bench reads 18.5 ns after a single step from 0.9 V. With 60 ns points this bench read 222.0 ohm there, with the gate drive up from 1.134 to 1.169 V. The three inputs of the bench do not hold 1.4 V, where the ron bench peaks at ss_1v62_m40 (506.8 ohm for channel 3), so ron_after_reset is not the worst on-resistance of the channel.
+At 1.7 V and tt the boosted gate creeps up while the input sits above the level to which the bottom-plate switch lets C_B follow it. The ron bench reaches 1.7 V through steps of 0.1 V every 20 ns, and this bench reads 18.5 ns after a single step from 0.9 V. With 60 ns points this bench read 224.9 ohm there, with the gate drive up from 1.125 to 1.160 V. The three inputs of the bench do not hold 1.4 V, where the ron bench peaks at ss_1v62_m40 (519.1 ohm for channel 3), so ron_after_reset is not the worst on-resistance of the channel.
 
-A hand estimate of an unboosted transmission gate at tt and 0.9 V takes the NMOS gate at vdd = 1.8 V and the PMOS gate at vss. The threshold and the gain factor of each device were read by linear extrapolation from two operating points of the kit's device at the switch's sizes, with its source at 0.9 V, 10 mV across it and 1.2 and 1.5 V between gate and source (ngspice at tt, outside the bench). The NMOS, with its body at vss, has Vt = 0.75 V and k' W/L = 4.80 mS/V. The pfet_01v8_hvt, with its well at vdd, has |Vt| = 1.04 V and is off at 0.9 V. The square law then gives 1 / (4.80 mS/V * (0.9 - 0.75) V) = 1.40 kohm. Walked down at tt, the bench read 3808 ohm at 0.9 V with the gate 41 mV below vdd, 2.7 times the estimate. With the measured drive of 0.86 V in place of 0.9 V the square law gives 1.93 kohm, and the rest is its error 0.1 V above threshold: in an operating point the same NMOS alone reads 2.61 kohm with its gate at vdd. Walked up, the partial boost left 0.98 V of drive, for which the square law gives 900 ohm against 1124 ohm read.
+A hand estimate of an unboosted transmission gate at tt and 0.9 V takes the NMOS gate at vdd = 1.8 V and the PMOS gate at vss. The threshold and the gain factor of each device were read by linear extrapolation from two operating points of the kit's device at the switch's sizes, with its source at 0.9 V, 10 mV across it and 1.2 and 1.5 V between gate and source (ngspice at tt, outside the bench). The NMOS, with its body at vss, has Vt = 0.75 V and k' W/L = 4.80 mS/V. The pfet_01v8_hvt, with its well at vdd, has |Vt| = 1.04 V and is off at 0.9 V. The square law then gives 1 / (4.80 mS/V * (0.9 - 0.75) V) = 1.40 kohm, and in an operating point the same NMOS alone reads 2.61 kohm with its gate at vdd. With the previous slice, whose gate stood 41 mV below vdd at this point, the bench read 3808 ohm walked down. The present slice leaves the gate 0.11 V above the input, below threshold, and the bench reads 49.7 kohm, for which the square law gives no figure. Walked up, the gate keeps 0.98 V of drive, for which the square law gives 906 ohm against 1157 ohm read.
 
 ### 8.3 Datasheet statement
 
-en must be low for at least 20 ns after vdd reaches 1.62 V. A channel selected before its first low phase of en conducts as an unboosted gate, with 1.1 to 3.8 kohm at tt and up to 3.2 Mohm at ss_1v62_m40 at mid-rail. After 20 ns of en low it reads within 1.1 % of the ron bench at 0.1 and 0.9 V at both corners.
+en must be low for at least 20 ns after vdd reaches 1.62 V. A channel selected before its first low phase of en conducts as an unboosted gate whose NMOS gate may fall with the input, with 1.2 to 50 kohm at tt and up to 4.1 Mohm at the cold corners of 1.62 V at mid-rail. After 20 ns of en low it reads within 1.1 % of the ron bench at 0.1 and 0.9 V at both corners.
 
 ## 9. Settling
 
@@ -194,24 +195,24 @@ One call of the bench runs the five parts one after another, each in a folder of
 
 ### 9.2 Measured figures
 
-The figures of every corner are given in the following table, measured by `signoff sim signoff/ronmux8.toml settle -j 1` on the discounted extraction of the layout of commit 9b44bdc, with capacitance only, and with the bench of this section. The figures were taken with each part run on its own, before the parts were joined into one call, which judges the same events. The phase delays are the largest of the five parts, and c_out is the range over them, since at 125 C the operating point of out depends on the inputs at the start.
+The figures of every corner are given in the following table, measured by `signoff run signoff/ronmux8.toml --only spec` on the discounted extraction of the layout of commit 2b6d117, with capacitance only. The phase delays are the largest of the five parts, and c_out is the range over them, since at 125 C the operating point of out depends on the inputs at the start.
 
 | corner | t_settle | event | part | worst full-scale change | phase 1 delay | phase 2 delay | c_out |
 |---|---|---|---|---|---|---|---|
-| tt | 13.91 ns | 5 to 2, 1.4 to 1.7 V | 4 | 13.65 ns, 4 to 3 up | 1.87 ns | 4.07 ns | 1.179 pF |
-| ss_1v62_m40 | 18.59 ns | 0 to 5, 0.1 to 1.4 V | 4 | 17.03 ns, 4 to 3 up | 2.90 ns | 5.73 ns | 1.185 pF |
-| ss_1v62_125 | 17.28 ns | 1 to 6, 0.1 to 1.0 V | 5 | 16.19 ns, 4 to 3 up | 2.66 ns | 6.36 ns | 1.192 to 1.203 pF |
-| ff_1v98_m40 | 12.11 ns | 5 to 2, 1.4 to 1.7 V | 4 | 11.70 ns, 4 to 3 up | 1.35 ns | 2.71 ns | 1.169 pF |
-| ff_1v98_125 | 13.14 ns | 5 to 2, 1.4 to 1.7 V | 4 | 12.44 ns, 7 to 0 down | 1.49 ns | 3.48 ns | 1.173 to 1.174 pF |
-| ff_1v62_125 | 15.60 ns | 5 to 2, 1.4 to 1.7 V | 4 | 14.43 ns, 4 to 3 up | 2.02 ns | 4.77 ns | 1.189 to 1.198 pF |
-| sf_1v62_m40 | 16.03 ns | 4 to 3, 0.1 to 1.7 V | 2 | 16.03 ns, 4 to 3 up | 2.77 ns | 5.27 ns | 1.178 pF |
-| sf_1v62_125 | 15.64 ns | 5 to 2, 1.4 to 1.7 V | 4 | 15.12 ns, 4 to 3 up | 2.39 ns | 5.49 ns | 1.181 to 1.196 pF |
-| fs_1v62_m40 | 16.07 ns | 0 to 5, 0.1 to 1.4 V | 4 | 15.02 ns, 4 to 3 up | 2.26 ns | 4.72 ns | 1.179 pF |
-| fs_1v62_125 | 16.37 ns | 5 to 2, 1.4 to 1.7 V | 4 | 15.19 ns, 7 to 0 down | 2.25 ns | 5.48 ns | 1.197 to 1.206 pF |
+| tt | 13.88 ns | 5 to 2, 1.4 to 1.7 V | 4 | 13.53 ns, 4 to 3 up | 1.94 ns | 3.88 ns | 1.179 pF |
+| ss_1v62_m40 | 18.35 ns | 0 to 5, 0.1 to 1.4 V | 4 | 16.79 ns, 4 to 3 up | 2.92 ns | 5.41 ns | 1.185 pF |
+| ss_1v62_125 | 17.26 ns | 1 to 6, 0.1 to 1.0 V | 5 | 16.26 ns, 4 to 3 up | 2.89 ns | 6.25 ns | 1.192 to 1.203 pF |
+| ff_1v98_m40 | 12.07 ns | 5 to 2, 1.4 to 1.7 V | 4 | 11.58 ns, 4 to 3 up | 1.37 ns | 2.54 ns | 1.169 pF |
+| ff_1v98_125 | 13.08 ns | 5 to 2, 1.4 to 1.7 V | 4 | 12.42 ns, 3 to 4 down | 1.59 ns | 3.25 ns | 1.173 to 1.174 pF |
+| ff_1v62_125 | 15.38 ns | 5 to 2, 1.4 to 1.7 V | 4 | 14.19 ns, 4 to 3 up | 2.06 ns | 4.24 ns | 1.189 to 1.198 pF |
+| sf_1v62_m40 | 15.53 ns | 5 to 2, 0.7 to 1.7 V | 3 | 15.51 ns, 4 to 3 up | 2.62 ns | 4.66 ns | 1.178 pF |
+| sf_1v62_125 | 15.52 ns | 5 to 2, 1.4 to 1.7 V | 4 | 14.96 ns, 4 to 3 up | 2.45 ns | 5.10 ns | 1.181 to 1.196 pF |
+| fs_1v62_m40 | 15.81 ns | 0 to 5, 0.1 to 1.4 V | 4 | 14.82 ns, 4 to 3 up | 2.26 ns | 4.33 ns | 1.179 pF |
+| fs_1v62_125 | 16.26 ns | 5 to 2, 1.4 to 1.7 V | 4 | 15.13 ns, 3 to 4 down | 2.40 ns | 5.12 ns | 1.197 to 1.206 pF |
 
-The worst is 18.59 ns at ss_1v62_m40, the step from 0.1 V to 1.4 V, where the on-resistance peaks, against the limit of 25 ns. At six corners the worst is the 0.3 V step from 1.4 to 1.7 V that closes a mid-range case. Its tail decays with a time constant of 1.60 to 2.47 ns, against 1.43 to 1.79 ns for the full-scale changes that were the worst of their runs. That difference was not broken down. The turn-ons from en settled 0.07 to 0.24 ns sooner than the slowest full-scale change of sel at every corner.
+The worst is 18.35 ns at ss_1v62_m40, the step from 0.1 V to 1.4 V, where the on-resistance peaks, against the limit of 25 ns. At six corners the worst is the 0.3 V step from 1.4 to 1.7 V that closes a mid-range case, which takes longer than a full-scale change because its tail decays more slowly. With the previous slice (layout of commit 9b44bdc) the worst was 18.59 ns at the same corner and event, and the slowest phase 2 delay 6.36 ns. The present slice's phase 2 delay is 0.11 to 0.61 ns shorter at every corner.
 
-The block is extracted with capacitance only (section 5), so the wire and contact resistance of the switch is not in these figures. At ss_1v62_m40 the leaf's own row, which holds it, reads 650 ohm against the block's 520 ohm (section 6). 130 ohm more on 1.185 pF adds about 1.1 ns to the worst case, which would still leave it under 20 ns.
+The block is extracted with capacitance only (section 5), so the wire and contact resistance of the switch is not in these figures. At ss_1v62_m40 the leaf's own row, which holds it, reads 663 ohm against the block's 519 ohm (section 6). 144 ohm more on 1.185 pF adds about 1.2 ns to the worst case, which would still leave it under 20 ns.
 
 ### 9.3 Budget
 
@@ -219,36 +220,36 @@ The settling budget of the block is given in the following table. It replaces th
 
 | item | value | from |
 |---|---|---|
-| phase 2 delay, edge to phase2 at half of vdd | 7.0 ns at most | 6.36 ns measured at ss_1v62_125 |
-| on-resistance | 650 ohm | the leaf's row at ss_1v62_m40, with wire resistance (section 6) |
+| phase 2 delay, edge to phase2 at half of vdd | 7.0 ns at most | 6.25 ns measured at ss_1v62_125 |
+| on-resistance | 663 ohm | the leaf's row at ss_1v62_m40, with wire resistance (section 6) |
 | load on out, every channel open | 1.206 pF | c_out_pf at fs_1v62_125 |
 | input pin of a channel | 58.6 fF | ac point of in5 at ss_1v62_m40 |
-| tau | 2.048 ns | (1 kohm + 650 ohm) * 1.206 pF + 1 kohm * 58.6 fF |
-| tau * ln(1000) | 14.15 ns | |
-| total | 21.15 ns | |
-| margin to 25 ns | 3.85 ns | |
+| tau | 2.064 ns | (1 kohm + 663 ohm) * 1.206 pF + 1 kohm * 58.6 fF |
+| tau * ln(1000) | 14.26 ns | |
+| total | 21.26 ns | |
+| margin to 25 ns | 3.74 ns | |
 
-The decoder slice must hold its phase 2 delay, from the middle of the sel or en edge to the rise of phase2 through half of vdd in the block, to 7.0 ns at every corner. The slowest measured, 6.36 ns at ss_1v62_125, leaves 0.64 ns for the changes of the slice that its stress rows ask for (section 6).
+The decoder slice must hold its phase 2 delay, from the middle of the sel or en edge to the rise of phase2 through half of vdd in the block, to 7.0 ns at every corner. The slowest measured, 6.25 ns at ss_1v62_125, leaves 0.75 ns of margin.
 
 ### 9.4 Comparison with a hand calculation
 
-The hand calculation takes tau as the Elmore sum of the source and on-resistance into the load on out and of the source into the input pin, multiplies it by ln(1000), and adds the measured phase delays of the same event. The on-resistance is the ron bench's at the target input for the same channel and corner. The input pin was read by an ac point at 1 MHz of the same deck with the probe moved to the pin and every channel open (ngspice in a run folder, outside the bench): 58.6 fF at ss_1v62_m40 and 55.4 fF at tt. The worst case and the slowest full-scale change at tt are compared in the following table.
+The hand calculation takes tau as the Elmore sum of the source and on-resistance into the load on out and of the source into the input pin, multiplies it by ln(1000), and adds the measured phase delays of the same event. The on-resistance is the ron bench's at the target input for the same channel and corner. The input pin was read by an ac point at 1 MHz of the same deck with the probe moved to the pin and every channel open (ngspice in a run folder, outside the bench, on the layout of commit 9b44bdc): 58.6 fF at ss_1v62_m40 and 55.4 fF at tt. The worst case and the slowest full-scale change at tt of the runs of section 9.2 are compared in the following table. The phase 1 delay of the event at tt was read from the run's waveform, since the bench prints it for the worst event only.
 
 | figure | ss_1v62_m40, 0 to 5, 0.1 to 1.4 V | tt, 4 to 3, 0.1 to 1.7 V |
 |---|---|---|
-| on-resistance, ron bench | 520.0 ohm, channel 5 at 1.4 V | 212.6 ohm, channel 3 at 1.7 V |
-| load on out, c_out_pf | 1.1845 pF | 1.1789 pF |
+| on-resistance, ron bench | 519.1 ohm, channel 5 at 1.4 V | 213.0 ohm, channel 3 at 1.7 V |
+| load on out, c_out_pf | 1.1848 pF | 1.1792 pF |
 | input pin | 58.6 fF | 55.4 fF |
-| tau by hand | 1.859 ns | 1.485 ns |
+| tau by hand | 1.859 ns | 1.486 ns |
 | tau * ln(1000) | 12.84 ns | 10.26 ns |
-| phase 1 delay, measured | 2.80 ns | 1.87 ns |
-| phase 2 delay, measured | 5.63 ns | 4.07 ns |
-| hand, phase 2 delay + tau * ln(1000) | 18.47 ns | 14.33 ns |
-| hand, phase 1 delay + tau * ln(1000) | 15.64 ns | 12.13 ns |
-| t_settle, measured | 18.59 ns | 13.65 ns |
-| tail time constant, measured | 2.046 ns | 1.571 ns |
+| phase 1 delay, measured | 2.87 ns | 1.87 ns |
+| phase 2 delay, measured | 5.35 ns | 3.81 ns |
+| hand, phase 2 delay + tau * ln(1000) | 18.19 ns | 14.07 ns |
+| hand, phase 1 delay + tau * ln(1000) | 15.70 ns | 12.13 ns |
+| t_settle, measured | 18.35 ns | 13.53 ns |
+| tail time constant, measured | 2.045 ns | 1.571 ns |
 
-At ss_1v62_m40 the hand figure from phase 2 falls 0.12 ns (0.6 %) short of the bench, and at tt it is 0.67 ns (4.9 %) long. Both measured times lie between the two hand figures, since the channel conducts as a plain gate between phase 1 and phase 2. The measured tails are 10 % and 6 % slower than the hand tau, so the bench at tt gains its lead over the hand figure before the tail, which suggests that the plain gate carries out farther at tt than at 1.4 V and ss_1v62_m40. The share of each phase was not measured. Without the input pin the hand figures would be 0.40 and 0.38 ns shorter.
+At ss_1v62_m40 the hand figure from phase 2 falls 0.16 ns (0.9 %) short of the bench, and at tt it is 0.55 ns (4.0 %) long. Both measured times lie between the two hand figures, since the channel conducts as a plain gate between phase 1 and phase 2. The measured tails are 10 % and 6 % slower than the hand tau, so the bench at tt gains its lead over the hand figure before the tail, which suggests that the plain gate carries out farther at tt than at 1.4 V and ss_1v62_m40. The share of each phase was not measured. Without the input pin the hand figures would be 0.40 and 0.38 ns shorter.
 
 ### 9.5 Run time and tests
 
@@ -270,39 +271,39 @@ The step is about a millivolt on 0.9 V. With the default trtol of 7 and reltol a
 
 ### 10.2 Measured figures
 
-The pedestal at each corner is given in the following table, measured by `signoff sim signoff/ronmux8.toml pedestal --samples 0 -j 1` on the discounted extraction of the layout of commit 9b44bdc, with capacitance only.
+The pedestal at each corner is given in the following table, measured by `signoff run signoff/ronmux8.toml --only spec` on the discounted extraction of the layout of commit 2b6d117, with capacitance only.
 
 | corner | pedestal, mV | channel | range of the eight channels, mV |
 |---|---|---|---|
-| tt | -1.249 | 7 | -1.249 to -1.175 |
-| ss_1v62_m40 | -1.085 | 7 | -1.085 to -1.021 |
-| ss_1v62_125 | +0.042 | 0 | -0.028 to +0.042 |
-| ff_1v98_m40 | -2.803 | 7 | -2.803 to -2.746 |
-| ff_1v98_125 | -1.355 | 7 | -1.355 to -1.295 |
-| ff_1v62_125 | +0.916 | 0 | +0.851 to +0.916 |
-| sf_1v62_m40 | -1.361 | 7 | -1.361 to -1.293 |
-| sf_1v62_125 | -0.354 | 7 | -0.354 to -0.287 |
-| fs_1v62_m40 | -0.662 | 7 | -0.662 to -0.599 |
-| fs_1v62_125 | +1.263 | 0 | +1.196 to +1.263 |
+| tt | -1.063 | 7 | -1.063 to -0.983 |
+| ss_1v62_m40 | -0.987 | 7 | -0.987 to -0.919 |
+| ss_1v62_125 | +0.134 | 0 | +0.059 to +0.134 |
+| ff_1v98_m40 | -2.718 | 7 | -2.718 to -2.649 |
+| ff_1v98_125 | -1.189 | 7 | -1.189 to -1.123 |
+| ff_1v62_125 | +1.069 | 0 | +1.002 to +1.069 |
+| sf_1v62_m40 | -1.175 | 7 | -1.175 to -1.116 |
+| sf_1v62_125 | -0.219 | 7 | -0.219 to -0.144 |
+| fs_1v62_m40 | -0.592 | 7 | -0.592 to -0.521 |
+| fs_1v62_125 | +1.361 | 0 | +1.288 to +1.361 |
 
-The row holds at every corner. The worst is ff_1v98_m40, as the architecture, section 8, foresaw, 2.2 mV inside the limit. Channel 7, at the top of the column, reads lowest at every corner, 0.03 to 0.07 mV below the others, as it also does in the reltol 1e-6 runs at tt and ff_1v98_m40.
+The row holds at every corner. The worst is ff_1v98_m40, as the architecture, section 8, foresaw, 2.3 mV inside the limit. Channel 7, at the top of the column, reads lowest at every corner, as it also did in the reltol 1e-6 runs of the previous slice at tt and ff_1v98_m40. With the previous slice (layout of commit 9b44bdc) the worst was -2.803 mV at the same corner, and every corner read within 0.19 mV of the present figures.
 
-On the schematic, `signoff sim signoff/ronmux8.toml pedestal --corner tt --schematic --samples 0 -j 1` read -3.05 mV. After extraction each phase1_b line couples 0.44 fF to out and each phase1 line 0.15 fF, which bring about +0.54 fC onto out as the channel opens, and the boosted gate swings 2.45 V against 2.56 V on the schematic, which takes 0.56 fC off the NMOS copy of section 10.4. Together these account for about 1.0 mV of the 1.8 mV between schematic and extraction; the rest was not broken down.
+On the schematic of the previous slice, `signoff sim signoff/ronmux8.toml pedestal --corner tt --schematic --samples 0 -j 1` read -3.05 mV against -1.249 mV on its extraction. After extraction each phase1_b line couples 0.44 fF to out and each phase1 line 0.15 fF, which bring about +0.54 fC onto out as the channel opens, and the boosted gate swings 2.45 V against 2.56 V on the schematic, which takes 0.56 fC off the NMOS copy of section 10.4. Together these account for about 1.0 mV of the 1.8 mV between schematic and extraction; the rest was not broken down.
 
 ### 10.3 Mismatch
 
-The row pedestal_mc was measured by `signoff sim signoff/ronmux8.toml pedestal --corner tt --samples 40 -j 1` on the same extraction, seeds 1 to 40. Each sample's figure is its worst channel, so the mean lies below the nominal figure. The result is given in the following table.
+The row pedestal_mc was measured by the same run on the same extraction, seeds 1 to 40 at tt. Each sample's figure is its worst channel, so the mean lies below the nominal figure. The result is given in the following table.
 
 | figure | value |
 |---|---|
-| nominal pedestal | -1.249 mV |
-| mean of 40 samples | -1.351 mV |
-| sigma | 0.067 mV |
-| mean - 3 sigma | -1.552 mV |
-| mean + 3 sigma | -1.150 mV |
-| worst sample | -1.544 mV, seed 27 |
+| nominal pedestal | -1.063 mV |
+| mean of 40 samples | -1.163 mV |
+| sigma | 0.066 mV |
+| mean - 3 sigma | -1.362 mV |
+| mean + 3 sigma | -0.964 mV |
+| worst sample | -1.316 mV, seed 16 |
 
-The row holds with 3.4 mV to spare. The samples of make mc500 (section 10.6) take the same seeds first.
+The row holds with 3.6 mV to spare. The samples of make mc500 (section 10.6) take the same seeds first.
 
 ### 10.4 Each device on its own
 
@@ -312,20 +313,20 @@ The hand value of each device is half its channel charge plus its overlap capaci
 
 | corner | NMOS, fC | hand, fC | ratio | PMOS, fC | hand, fC | ratio | copies, mV on 1 pF | block, mV |
 |---|---|---|---|---|---|---|---|---|
-| tt | -5.23 | -4.12 | 1.27 | 2.17 | 1.28 | 1.70 | -3.06 | -1.25 |
-| ss_1v62_m40 | -4.10 | -3.29 | 1.25 | 1.55 | 1.11 | 1.39 | -2.55 | -1.08 |
-| ss_1v62_125 | -4.26 | -3.57 | 1.19 | 2.69 | 1.11 | 2.42 | -1.56 | 0.04 |
-| ff_1v98_m40 | -6.38 | -4.76 | 1.34 | 2.07 | 1.46 | 1.42 | -4.30 | -2.80 |
-| ff_1v98_125 | -6.43 | -5.01 | 1.28 | 3.72 | 2.17 | 1.71 | -2.71 | -1.36 |
-| ff_1v62_125 | -4.79 | -3.90 | 1.23 | 3.77 | 2.30 | 1.64 | -1.02 | 0.92 |
-| sf_1v62_m40 | -4.56 | -3.58 | 1.27 | 1.58 | 1.15 | 1.37 | -2.98 | -1.36 |
-| sf_1v62_125 | -4.69 | -3.84 | 1.22 | 2.74 | 1.15 | 2.37 | -1.95 | -0.35 |
-| fs_1v62_m40 | -4.15 | -3.33 | 1.25 | 1.87 | 1.15 | 1.62 | -2.29 | -0.66 |
-| fs_1v62_125 | -4.34 | -3.61 | 1.20 | 3.75 | 2.22 | 1.69 | -0.60 | 1.26 |
+| tt | -5.24 | -4.12 | 1.27 | 2.17 | 1.28 | 1.70 | -3.07 | -1.06 |
+| ss_1v62_m40 | -4.11 | -3.29 | 1.25 | 1.55 | 1.11 | 1.39 | -2.56 | -0.99 |
+| ss_1v62_125 | -4.26 | -3.57 | 1.20 | 2.69 | 1.11 | 2.42 | -1.57 | 0.13 |
+| ff_1v98_m40 | -6.38 | -4.75 | 1.34 | 2.07 | 1.46 | 1.42 | -4.31 | -2.72 |
+| ff_1v98_125 | -6.44 | -5.01 | 1.29 | 3.72 | 2.17 | 1.71 | -2.72 | -1.19 |
+| ff_1v62_125 | -4.80 | -3.90 | 1.23 | 3.77 | 2.30 | 1.64 | -1.03 | 1.07 |
+| sf_1v62_m40 | -4.57 | -3.58 | 1.27 | 1.58 | 1.15 | 1.37 | -2.98 | -1.18 |
+| sf_1v62_125 | -4.69 | -3.84 | 1.22 | 2.73 | 1.15 | 2.37 | -1.95 | -0.22 |
+| fs_1v62_m40 | -4.16 | -3.33 | 1.25 | 1.87 | 1.15 | 1.62 | -2.29 | -0.59 |
+| fs_1v62_125 | -4.35 | -3.61 | 1.20 | 3.75 | 2.22 | 1.69 | -0.60 | 1.36 |
 
-Every term has the sign of its hand value. The NMOS reads 1.19 to 1.34 times its hand value. The PMOS reads 1.37 to 1.71 times its hand value at eight corners and 2.4 times at ss_1v62_125 and sf_1v62_125, where its threshold is 0.93 and 0.92 V against 0.9 V of source-gate drive. There the hand value takes no channel charge, of which a device 20 to 30 mV below its threshold at 125 C still holds a part; that part was not measured. The hand value also leaves out the model's fringe term cf (0.14 fF for the PMOS at tt) and its bias-dependent overlap cgdl; the rest of the difference was not broken down.
+Every term has the sign of its hand value. The NMOS reads 1.20 to 1.34 times its hand value. The PMOS reads 1.37 to 1.71 times its hand value at eight corners and 2.4 times at ss_1v62_125 and sf_1v62_125, where its threshold is 0.93 and 0.92 V against 0.9 V of source-gate drive. There the hand value takes no channel charge, of which a device 20 to 30 mV below its threshold at 125 C still holds a part; that part was not measured. The hand value also leaves out the model's fringe term cf (0.14 fF for the PMOS at tt) and its bias-dependent overlap cgdl; the rest of the difference was not broken down.
 
-The design review estimated -4.2 and +1.8 mV from the two devices at tt and -3.5 and +3.1 mV at fs_1v62_125. The copies read -5.23 and +2.17 fC at tt and -4.34 and +3.75 fC at fs_1v62_125, each term 21 to 25 % above the estimate and of its sign. The copies' net is 1.3 to 1.9 mV more negative than the block's pedestal. The block's out carries more than the copies' 1 pF, and the layout couplings of section 10.2 add positive charge that the copies do not see.
+The design review estimated -4.2 and +1.8 mV from the two devices at tt and -3.5 and +3.1 mV at fs_1v62_125. The copies read -5.24 and +2.17 fC at tt and -4.35 and +3.75 fC at fs_1v62_125, each term 21 to 25 % above the estimate and of its sign. The copies' net is 1.5 to 2.1 mV more negative than the block's pedestal. The block's out carries more than the copies' 1 pF, and the layout couplings of section 10.2 add positive charge that the copies do not see.
 
 ### 10.5 Run time
 
@@ -337,7 +338,7 @@ The ten corners took 3 min 40 s together, 22 s a run, and the 41 runs of the mis
 
 make mc500 runs `signoff sim signoff/ronmux8.toml pedestal bbm --corner tt,ss_1v62_m40,ff_1v98_m40 --samples 500 -j 2` outside CI and writes build/mc500/report.md with benches/mc500.tcl. The report names the commit and the command, and gives for each bench, figure and corner the nominal run, the mean and sample sigma of the 500 samples, mean - 3 sigma and mean + 3 sigma, the worst sample and its seed, and the same statistics over seeds 1 to 40, the samples of the pedestal_mc row in CI. The worst pedestal is the largest magnitude and the worst gap the least. A sample without its figure fails the report, and make fails with signoff's status where a row fails.
 
-The slowest and fastest corners were taken from the bbm bench at all ten corners (`signoff sim signoff/ronmux8.toml bbm -j 1`): the turn-on after a select change was longest at ss_1v62_m40, 2.60 ns, and shortest at ff_1v98_m40, 1.23 ns. The smallest gap, 0.5915 ns at ff_1v98_125, is within 2.2 ps of ff_1v98_m40's 0.5937 ns.
+The slowest and fastest corners were taken from the bbm bench at all ten corners: the turn-on after a select change was longest at ss_1v62_m40 and shortest at ff_1v98_m40, 2.678 and 1.255 ns in the run of section 10.2, which also gave the smallest gap, 0.567 ns, at ff_1v98_m40.
 
 The 500-sample run was not made. It holds 3,006 runs, 501 of each bench at each corner with the nominal one, about 15 core-hours at the 18 s a run of the three-sample run. The target was run with three samples, `make mc500 MC_SAMPLES=3 MC_JOBS=1`, whose 24 runs took 438 s of wall time, 18.0 s a run. Its report is given in the following table, in mV for the pedestal and ns for the gap.
 
@@ -360,7 +361,7 @@ tests/pedestal.test holds the bench's timing and address walk, the reading of th
 
 The row isolation asks for -55 dB or less from any input to out at 10 MHz with every channel off and the 1 pF load. The bench isolation, benches/isolation.sp, holds en low and drives each input in turn with 1 V of AC while the others sit at the same DC level. It runs three blocks, with every input and out at 0.1, 0.9 and 1.7 V, and holds out at its level through 1 Gohm, since no channel gives it a DC path. isolation_db is the largest transfer of the 24 cases.
 
-The figures of `signoff sim signoff/ronmux8.toml isolation -j 4` on the discounted extraction of the working tree on commit bc49dad are given in the following table. The CI run of commit 99e30b0 read the same, -50.79 dB at fs_1v62_125 as the worst.
+The figures of `signoff sim signoff/ronmux8.toml isolation -j 4` on the discounted extraction of the working tree on commit bc49dad are given in the following table. The CI run of commit 99e30b0 read the same, -50.79 dB at fs_1v62_125 as the worst, and so did the run of section 6 on commit 2b6d117 with the present decoder slice, within 0.02 dB at every corner.
 
 | corner | isolation_db | worst case |
 |---|---|---|
