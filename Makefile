@@ -148,24 +148,23 @@ slice:
 
 # Fixed-seed samples of the pedestal and bbm benches at tt and at the slowest
 # and fastest corners. The seeds are 1 to MC_SAMPLES, so the 40 of the
-# pedestal_mc row in CI are the first of them. signoff empties its run
-# folder at each call, so the corners share one call. The report is written
-# even where a row fails, and make then fails with signoff's status.
+# pedestal_mc row in CI are the first of them. Each corner is one call of
+# signoff in build/mc500/CORNER, about 5 core-hours, and leaves a stamp when
+# it ends, so that make takes an interrupted run up again at the next corner
+# without one. The report is written even where a row fails, and make then
+# fails.
 MC_SAMPLES := 500
-MC_CORNERS := tt,ss_1v62_m40,ff_1v98_m40
+MC_CORNERS := tt ss_1v62_m40 ff_1v98_m40
 MC_JOBS    := 2
-MC_RUNS    := build/signoff/ronmux8.sim.pedestal+bbm/spec
-MC_COMMAND := signoff sim signoff/ronmux8.toml pedestal bbm --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_JOBS)
+MC_FOLDERS := $(patsubst %,build/mc500/%,$(MC_CORNERS))
+MC_BENCHES := benches/pedestal.tcl benches/pedestal_block.sp benches/bbm.tcl benches/bbm_block.sp benches/stress.tcl
 
-mc500: discount
-	@mkdir -p build/mc500
-	@start=$$(date +%s); \
-	$(MC_COMMAND) > build/mc500/sim.log 2>&1; status=$$?; \
-	seconds=$$(( $$(date +%s) - start )); \
-	tclsh benches/mc500.tcl $(MC_RUNS) $(MC_CORNERS) $(MC_SAMPLES) $$seconds "$(MC_COMMAND)" \
-		> build/mc500/report.md || { tail -5 build/mc500/sim.log; exit 1; }; \
-	cat build/mc500/report.md; \
-	if [ $$status -ne 0 ]; then tail -5 build/mc500/sim.log; exit $$status; fi
+mc500: $(patsubst %,%/stamp,$(MC_FOLDERS))
+	@tclsh benches/mc500.tcl report $(MC_SAMPLES) $(MC_FOLDERS) > build/mc500/report.md; \
+	status=$$?; cat build/mc500/report.md; exit $$status
+
+build/mc500/%/stamp: $(DISCOUNTED) $(MC_BENCHES) signoff/ronmux8.toml
+	tclsh benches/mc500.tcl run $* $(MC_SAMPLES) $(MC_JOBS) build/mc500/$*
 
 clean:
 	rm -rf build

@@ -15,7 +15,10 @@ namespace eval ::mc500 {
     # samples of the pedestal_mc row in CI, the first seeds of the same draw
     variable ci_samples 40
 
-    variable usage "tclsh benches/mc500.tcl FOLDER CORNERS SAMPLES SECONDS COMMAND"
+    # lines of the stamp that a finished corner leaves in its folder
+    variable stamp_keys {corner commit changed seconds status command}
+
+    variable usage "tclsh benches/mc500.tcl run CORNER SAMPLES JOBS FOLDER | report SAMPLES FOLDER..."
 }
 
 # ---------------------------------------------------------------------------
@@ -64,22 +67,86 @@ proc ::mc500::value {path figure} {
     return [lindex $found 0]
 }
 
-# Every run of a bench under the folder, as a dict of corner to a dict of
-# seed to value; the nominal run has the seed "".
-proc ::mc500::collect {folder bench figure} {
+# Every run of a bench under the corner folders, as a dict of corner to a
+# dict of seed to value; the nominal run has the seed "". signoff puts the
+# runs of a call in the folder spec below its --out folder.
+proc ::mc500::collect {folders bench figure} {
     set runs [dict create]
-    set bench_folder [file join $folder $bench]
-    if {![file isdirectory $bench_folder]} {
-        error "no runs of bench $bench in $folder"
-    }
-    foreach run [lsort [glob -nocomplain -type d -directory $bench_folder *]] {
-        lassign [point $run] corner seed
-        if {[dict exists $runs $corner $seed]} {
-            error "two runs of $bench at $corner, seed '$seed'"
+    foreach folder $folders {
+        set bench_folder [file join $folder spec $bench]
+        if {![file isdirectory $bench_folder]} {
+            error "no runs of bench $bench in $folder"
         }
-        dict set runs $corner $seed [value [file join $run command.log] $figure]
+        foreach run [lsort [glob -nocomplain -type d -directory $bench_folder *]] {
+            lassign [point $run] corner seed
+            if {[dict exists $runs $corner $seed]} {
+                error "two runs of $bench at $corner, seed '$seed'"
+            }
+            dict set runs $corner $seed [value [file join $run command.log] $figure]
+        }
     }
     return $runs
+}
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+# The 500 samples of one corner take about 5 core-hours, so each corner is
+# one call of signoff in a folder of its own, and the stamp it leaves lets
+# make take the run up again at the first corner without one.
+proc ::mc500::run {corner samples jobs folder} {
+    variable stamp_keys
+    lassign [commit] hash changed
+    set command [list signoff sim signoff/ronmux8.toml pedestal bbm --corner $corner \
+        --samples $samples -j $jobs --out $folder]
+
+    file delete -force [file join $folder stamp]
+    set start [clock seconds]
+    set status 0
+    if {[catch {exec {*}$command >& $folder.log} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "signoff sim at $corner did not run: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set seconds [expr {[clock seconds] - $start}]
+
+    set channel [open [file join $folder stamp] w]
+    foreach key $stamp_keys value [list $corner $hash $changed $seconds $status [join $command]] {
+        puts $channel "$key $value"
+    }
+    close $channel
+    return $status
+}
+
+# The stamp of a corner folder as a dict, every key once and in order
+proc ::mc500::stamp {folder} {
+    variable stamp_keys
+    set path [file join $folder stamp]
+    if {![file isfile $path]} {
+        error "$folder has no stamp, so its call of signoff did not finish"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[llength $lines] != [llength $stamp_keys]} {
+        error "$path has [llength $lines] lines, not [llength $stamp_keys]"
+    }
+    set stamp [dict create]
+    foreach line $lines key $stamp_keys {
+        if {![regexp {^(\S+) (\S.*)$} $line -> name value] || $name ne $key} {
+            error "$path gives '$line' where $key was expected"
+        }
+        dict set stamp $key $value
+    }
+    foreach key {changed seconds status} {
+        if {![string is integer -strict [dict get $stamp $key]] || [dict get $stamp $key] < 0} {
+            error "$path gives $key [dict get $stamp $key], not a whole number"
+        }
+    }
+    return $stamp
 }
 
 # ---------------------------------------------------------------------------
@@ -155,20 +222,36 @@ proc ::mc500::spread {statistics} {
         [number [expr {$mean + 3 * $sigma}]]]
 }
 
-proc ::mc500::report {folder corners samples seconds command} {
+proc ::mc500::report {samples folders} {
     variable figures
     variable ci_samples
 
-    lassign [commit] hash changed
+    set stamps {}
+    set corners {}
+    foreach folder $folders {
+        set stamp [stamp $folder]
+        set corner [dict get $stamp corner]
+        if {$corner in $corners} {
+            error "two folders hold corner $corner"
+        }
+        lappend stamps $stamp
+        lappend corners $corner
+    }
+
     set subset [expr {min($samples, $ci_samples)}]
-    set runs 0
+    set counts [dict create]
     set tables {}
     set missing {}
     foreach {bench figure unit pick} $figures {
-        set collected [collect $folder $bench $figure]
+        set collected [collect $folders $bench $figure]
+        foreach corner [dict keys $collected] {
+            if {$corner ni $corners} {
+                error "runs of bench $bench at $corner, which no stamp names"
+            }
+        }
         foreach corner $corners {
             if {![dict exists $collected $corner]} {
-                error "no run of bench $bench at $corner in $folder"
+                error "no run of bench $bench at $corner"
             }
             set all     [dict get $collected $corner]
             set nominal "not run"
@@ -176,7 +259,7 @@ proc ::mc500::report {folder corners samples seconds command} {
                 set nominal [number [dict get $all ""]]
             }
             set drawn   [dict remove $all ""]
-            incr runs [dict size $all]
+            dict incr counts $corner [dict size $all]
             for {set seed 1} {$seed <= $samples} {incr seed} {
                 if {![dict exists $drawn $seed]} {
                     lappend missing "$bench at $corner, seed $seed"
@@ -193,10 +276,23 @@ proc ::mc500::report {folder corners samples seconds command} {
 
     set lines {}
     lappend lines "# Mismatch samples of ronmux8" ""
-    lappend lines "Run of commit $hash[expr {$changed ? ", with changes not committed" : ""}]:\
-        `$command`, runs in $folder. Seeds 1 to $samples at each corner, the seeds of CI's\
-        pedestal_mc row being 1 to $ci_samples. $runs runs took [format %.0f $seconds] s\
-        of wall time, [format %.1f [expr {$seconds / $runs}]] s per run." ""
+    lappend lines "Seeds 1 to $samples at each corner, the seeds of CI's pedestal_mc row being\
+        1 to $ci_samples. Each corner was run by its own call of signoff, as the following\
+        table gives with the wall time of the call." ""
+    lappend lines "| corner | commit | command | runs | wall time, s | s per run | signoff status |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    foreach stamp $stamps {
+        set corner  [dict get $stamp corner]
+        set runs    [dict get $counts $corner]
+        set seconds [dict get $stamp seconds]
+        set hash    [dict get $stamp commit]
+        if {[dict get $stamp changed]} {
+            append hash ", with changes not committed"
+        }
+        lappend lines "| $corner | $hash | `[dict get $stamp command]` | $runs | $seconds\
+            | [format %.1f [expr {double($seconds) / $runs}]] | [dict get $stamp status] |"
+    }
+    lappend lines ""
     lappend lines "Mean, sample sigma and the worst sample with its seed are given in the following\
         table, over all $samples samples and over the first $subset. The worst pedestal is the\
         largest magnitude, and the worst gap the least." ""
@@ -213,19 +309,61 @@ proc ::mc500::report {folder corners samples seconds command} {
     return $lines
 }
 
+# Corners whose call of signoff failed, where a row failed or a run did not
+proc ::mc500::failures {folders} {
+    set failed {}
+    foreach folder $folders {
+        set stamp [stamp $folder]
+        if {[dict get $stamp status] != 0} {
+            lappend failed "[dict get $stamp corner] (status [dict get $stamp status])"
+        }
+    }
+    return $failed
+}
+
+proc ::mc500::whole {name text least} {
+    if {![string is integer -strict $text] || $text < $least} {
+        error "$name must be a whole number of $least or more, not $text"
+    }
+}
+
+# The report is printed even where signoff failed at a corner, and the
+# command then exits 1.
 proc ::mc500::main {arguments} {
+    variable root
     variable usage
-    if {[llength $arguments] != 5} {
-        error "usage: $usage"
+
+    # folders are named from the project's root, as make names them
+    cd $root
+    set action [lindex $arguments 0]
+    switch -- $action {
+        run {
+            if {[llength $arguments] != 5} {
+                error "usage: $usage"
+            }
+            lassign [lrange $arguments 1 end] corner samples jobs folder
+            whole samples $samples 2
+            whole jobs $jobs 1
+            file mkdir $folder
+            run $corner $samples $jobs $folder
+            return 0
+        }
+        report {
+            if {[llength $arguments] < 3} {
+                error "usage: $usage"
+            }
+            set samples [lindex $arguments 1]
+            whole samples $samples 2
+            set folders [lrange $arguments 2 end]
+            puts [join [report $samples $folders] \n]
+            set failed [failures $folders]
+            if {[llength $failed]} {
+                error "signoff failed at [join $failed {, }]; see the log beside each folder"
+            }
+            return 0
+        }
     }
-    lassign $arguments folder corners samples seconds command
-    if {![string is integer -strict $samples] || $samples < 2} {
-        error "samples must be a whole number of 2 or more, not $samples"
-    }
-    if {![string is double -strict $seconds] || $seconds < 0} {
-        error "seconds must be a number of 0 or more, not $seconds"
-    }
-    puts [join [report $folder [split $corners ,] $samples $seconds $command] \n]
+    error "usage: $usage"
 }
 
 if {[info exists ::argv0]

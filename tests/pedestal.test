@@ -448,18 +448,30 @@ test pedestal-6.8 {a garbled figure fails} -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*gives pedestal = -1.2O}
 
+# A corner folder as make mc500 leaves it: the stamp, and the runs of
+# signoff's call under spec
+proc ::pedestal_test::stamp {folder corner {status 0} {seconds 35}} {
+    file mkdir $folder
+    set channel [open [file join $folder stamp] w]
+    puts $channel "corner $corner\ncommit 1234567\nchanged 0\nseconds $seconds\nstatus $status"
+    puts $channel "command signoff sim signoff/ronmux8.toml pedestal bbm --corner $corner"
+    close $channel
+}
+
 # Seeds 1 to 3 of both benches at tt, with seed 2 of bbm missing in the
 # second case
-proc ::pedestal_test::mc500_folder {gaps} {
-    set folder [scratch]
+proc ::pedestal_test::mc500_folder {gaps {status 0}} {
+    set folder [file join [scratch] tt]
+    stamp $folder tt $status
+    set runs [file join $folder spec]
     set seed 0
     foreach pedestal {-1.0 -3.0 2.0} {
         incr seed
-        run_folder $folder pedestal tt_sample_$seed "* tt sample $seed" "pedestal = $pedestal"
+        run_folder $runs pedestal tt_sample_$seed "* tt sample $seed" "pedestal = $pedestal"
     }
-    run_folder $folder pedestal tt "* tt" "pedestal = -1.5"
+    run_folder $runs pedestal tt "* tt" "pedestal = -1.5"
     foreach {seed gap} $gaps {
-        run_folder $folder bbm tt_sample_$seed "* tt sample $seed" "gap_ns = $gap"
+        run_folder $runs bbm tt_sample_$seed "* tt sample $seed" "gap_ns = $gap"
     }
     return $folder
 }
@@ -470,35 +482,129 @@ proc ::pedestal_test::mc500_folder {gaps} {
 test pedestal-6.9 {the report gives mean, sigma, worst and seed for each figure} -setup {
     set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
 } -body {
-    lrange [::mc500::report $folder tt 3 30 "signoff sim"] end-1 end
+    lrange [::mc500::report 3 [list $folder]] end-1 end
 } -cleanup {
-    file delete -force $folder
+    file delete -force [file dirname $folder]
 } -result {{| pedestal.pedestal (mV) | tt | -1.5000 | 3 | -0.6667 | 2.5166 | -8.2165 | 6.8832 | -3.0000 | 2 | -0.6667 | 2.5166 | -8.2165 | 6.8832 |} {| bbm.gap_ns (ns) | tt | not run | 3 | 0.7333 | 0.2082 | 0.1088 | 1.3578 | 0.5000 | 2 | 0.7333 | 0.2082 | 0.1088 | 1.3578 |}}
 
-test pedestal-6.10 {a missing sample fails the report} -setup {
-    set folder [::pedestal_test::mc500_folder {1 0.8 3 0.9}]
-} -body {
-    ::mc500::report $folder tt 3 30 "signoff sim"
-} -cleanup {
-    file delete -force $folder
-} -returnCodes error -result {1 samples gave no value, the first being bbm at tt, seed 2}
-
-test pedestal-6.11 {a corner without runs fails the report} -setup {
+# 4 pedestal runs and 3 bbm runs in 35 s, 5.0 s a run
+test pedestal-6.10 {the report gives each corner's commit, runs and time} -setup {
     set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
 } -body {
-    ::mc500::report $folder {tt ff_1v98_m40} 3 30 "signoff sim"
+    lindex [::mc500::report 3 [list $folder]] 6
 } -cleanup {
-    file delete -force $folder
-} -returnCodes error -match glob -result {no run of bench pedestal at ff_1v98_m40 in *}
+    file delete -force [file dirname $folder]
+} -result {| tt | 1234567 | `signoff sim signoff/ronmux8.toml pedestal bbm --corner tt` | 7 | 35 | 5.0 | 0 |}
 
-test pedestal-6.12 {the report command exits 1 without its five arguments} -body {
+test pedestal-6.11 {a missing sample fails the report} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 3 0.9}]
+} -body {
+    ::mc500::report 3 [list $folder]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -returnCodes error -result {1 samples gave no value, the first being bbm at tt, seed 2}
+
+test pedestal-6.12 {a stamped corner without runs fails the report} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
+    set other [file join [file dirname $folder] ff_1v98_m40]
+    ::pedestal_test::stamp $other ff_1v98_m40
+    file mkdir [file join $other spec pedestal] [file join $other spec bbm]
+} -body {
+    ::mc500::report 3 [list $folder $other]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -returnCodes error -result {no run of bench pedestal at ff_1v98_m40}
+
+test pedestal-6.13 {a folder without its stamp fails the report} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
+    file delete [file join $folder stamp]
+} -body {
+    ::mc500::report 3 [list $folder]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -returnCodes error -match glob -result {*tt has no stamp, so its call of signoff did not finish}
+
+test pedestal-6.14 {a garbled stamp fails} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
+    ::pedestal_test::stamp $folder tt x
+} -body {
+    ::mc500::stamp $folder
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -returnCodes error -match glob -result {*stamp gives status x, not a whole number}
+
+test pedestal-6.15 {runs of a corner that no stamp names fail the report} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
+    ::pedestal_test::run_folder [file join $folder spec] pedestal ss_1v62_m40 "* ss_1v62_m40" "pedestal = -1.0"
+} -body {
+    ::mc500::report 3 [list $folder]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -returnCodes error -result {runs of bench pedestal at ss_1v62_m40, which no stamp names}
+
+test pedestal-6.16 {two folders of one corner fail the report} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
+    set other [file join [file dirname $folder] again]
+    ::pedestal_test::stamp $other tt
+} -body {
+    ::mc500::report 3 [list $folder $other]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -returnCodes error -result {two folders hold corner tt}
+
+test pedestal-6.17 {a corner whose signoff call failed prints the report and exits 1} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9} 1]
+} -body {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::pedestal_test::root benches mc500.tcl] \
+            report 3 $folder 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [string match {# Mismatch samples of ronmux8*} $output] \
+        [string match {*mc500: signoff failed at tt (status 1); see the log beside each folder*} $output]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -result {1 1 1}
+
+test pedestal-6.18 {a corner whose signoff call passed is no failure} -setup {
+    set folder [::pedestal_test::mc500_folder {1 0.8 2 0.5 3 0.9}]
+} -body {
+    ::mc500::failures [list $folder]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -result {}
+
+# A stand-in signoff on PATH that exits 3 shows that the status is kept in
+# the stamp, with the call that gave it.
+test pedestal-6.19 {a corner's run writes its stamp with signoff's status} -setup {
+    set bin [::pedestal_test::scratch]
+    set channel [open [file join $bin signoff] w]
+    puts $channel "#!/bin/sh\necho \"stand-in \$*\"\nexit 3"
+    close $channel
+    file attributes [file join $bin signoff] -permissions 0755
+    set path $::env(PATH)
+    set ::env(PATH) "$bin:$path"
+    set folder [file join $bin tt]
+    file mkdir $folder
+} -body {
+    set status [::mc500::run tt 3 1 $folder]
+    set stamp [::mc500::stamp $folder]
+    list $status [dict get $stamp corner] [dict get $stamp status] \
+        [string equal [dict get $stamp command] \
+            "signoff sim signoff/ronmux8.toml pedestal bbm --corner tt --samples 3 -j 1 --out $folder"]
+} -cleanup {
+    set ::env(PATH) $path
+    file delete -force $bin
+} -result {3 tt 3 1}
+
+test pedestal-6.20 {the command exits 1 without its arguments} -body {
     set status 0
     if {[catch {exec [info nameofexecutable] \
-            [file join $::pedestal_test::root benches mc500.tcl] folder tt 2>@1} output options]} {
+            [file join $::pedestal_test::root benches mc500.tcl] report 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
         regsub {\nchild process exited abnormally$} $output {} output
     }
     list $status $output
-} -result {1 {mc500: usage: tclsh benches/mc500.tcl FOLDER CORNERS SAMPLES SECONDS COMMAND}}
+} -result {1 {mc500: usage: tclsh benches/mc500.tcl run CORNER SAMPLES JOBS FOLDER | report SAMPLES FOLDER...}}
 
 cleanupTests

@@ -336,26 +336,15 @@ The ten corners took 3 min 40 s together, 22 s a run, and the 41 runs of the mis
 
 ### 10.6 make mc500
 
-make mc500 runs `signoff sim signoff/ronmux8.toml pedestal bbm --corner tt,ss_1v62_m40,ff_1v98_m40 --samples 500 -j 2` outside CI and writes build/mc500/report.md with benches/mc500.tcl. The report names the commit and the command, and gives for each bench, figure and corner the nominal run, the mean and sample sigma of the 500 samples, mean - 3 sigma and mean + 3 sigma, the worst sample and its seed, and the same statistics over seeds 1 to 40, the samples of the pedestal_mc row in CI. The worst pedestal is the largest magnitude and the worst gap the least. A sample without its figure fails the report, and make fails with signoff's status where a row fails.
+make mc500 runs the pedestal and bbm benches with 500 samples at tt, ss_1v62_m40 and ff_1v98_m40 outside CI, one call of `signoff sim signoff/ronmux8.toml pedestal bbm --corner CORNER --samples 500 -j 2 --out build/mc500/CORNER` a corner, through `tclsh benches/mc500.tcl run`. A corner takes about 4 to 5 core-hours, more than a working session on two cores gives, so each call writes a stamp in its folder when it ends, with the corner, the commit, the wall time, signoff's exit status and the command. make runs only the corners without a stamp, and runs a corner again when the extraction, the two benches or the configuration change. `tclsh benches/mc500.tcl report` then writes build/mc500/report.md. It gives each corner's commit, command, runs and time, and for each bench, figure and corner the nominal run, the mean and sample sigma of the 500 samples, mean - 3 sigma and mean + 3 sigma, the worst sample and its seed, and the same statistics over seeds 1 to 40, the samples of the pedestal_mc row in CI. The worst pedestal is the largest magnitude and the worst gap the least. A folder without its stamp, a stamp that can't be read and a sample without its figure fail the report. Where signoff failed at a corner, the report is still written and make then fails.
 
 The slowest and fastest corners were taken from the bbm bench at all ten corners: the turn-on after a select change was longest at ss_1v62_m40 and shortest at ff_1v98_m40, 2.678 and 1.255 ns in the run of section 10.2, which also gave the smallest gap, 0.567 ns, at ff_1v98_m40.
 
-The 500-sample run was not made. It holds 3,006 runs, 501 of each bench at each corner with the nominal one, about 15 core-hours at the 18 s a run of the three-sample run. The target was run with three samples, `make mc500 MC_SAMPLES=3 MC_JOBS=1`, whose 24 runs took 438 s of wall time, 18.0 s a run. Its report is given in the following table, in mV for the pedestal and ns for the gap.
-
-| figure | corner | nominal | mean | sigma | worst | seed |
-|---|---|---|---|---|---|---|
-| pedestal | tt | -1.2488 | -1.3567 | 0.0594 | -1.4216 | 3 |
-| pedestal | ss_1v62_m40 | -1.0847 | -1.1498 | 0.0663 | -1.2259 | 3 |
-| pedestal | ff_1v98_m40 | -2.8027 | -3.0353 | 0.1715 | -3.2220 | 3 |
-| gap | tt | 0.8106 | 0.8014 | 0.0210 | 0.7775 | 2 |
-| gap | ss_1v62_m40 | 1.4088 | 1.3798 | 0.0315 | 1.3437 | 2 |
-| gap | ff_1v98_m40 | 0.5937 | 0.5849 | 0.0129 | 0.5708 | 2 |
-
-Three samples show only that the target works; their sigmas are not estimates to rely on.
+The 500-sample run has not been made at any corner. It holds 3,006 runs, 501 of each bench at each corner with the nominal one. The target was run with two samples at tt, `make mc500 MC_SAMPLES=2 MC_CORNERS=tt` on the working tree of commit 5dff7b2 with this target's changes, whose six runs took 41 s of wall time on two cores, 13.7 core-seconds a run. Its samples 1 and 2 read -1.1217 and -1.2843 mV, the pedestals of samples 1 and 2 of the pedestal_mc row in the run of section 10.2, and its nominal runs read that run's -1.0634 mV and 0.8184 ns. At that rate a corner takes 3.8 core-hours.
 
 ### 10.7 Tests
 
-tests/pedestal.test holds the bench's timing and address walk, the reading of the leaf's devices and of the models from the log, three hand values worked out in its comments, and the judgement of two-channel waveforms in tests/cases/pedestal_*.data. These hold the larger magnitude at either channel, magnitude against sign, a tie, and pedestals 10 uV past 5 mV and -5 mV and 10 uV inside. Three of the bench's own checks have a case just past their limit, which must fail, and one just inside: a second channel with 0.31 and 0.29 V of drive against the 0.3 V on level, out 1.01 and 0.99 mV from the input at the end of a track, and out moving 51 and 49 uV across the held window. A garbled, missing, short or incomplete waveform, a dark channel and a channel still on after en falls must fail too. A behavioural stand-in block, tests/cases/pedestal_standin.spice with BSIM4 stand-in devices in pedestal_header.spice, is run through the whole command and reads its eight known pedestals, 5.010 mV the worst, and the hand value of its NMOS copy. The report of make mc500 is tested on run folders written by the test: the worst pick of each figure in both orders, a tie, the statistics, a sample missing and a corner missing.
+tests/pedestal.test holds the bench's timing and address walk, the reading of the leaf's devices and of the models from the log, three hand values worked out in its comments, and the judgement of two-channel waveforms in tests/cases/pedestal_*.data. These hold the larger magnitude at either channel, magnitude against sign, a tie, and pedestals 10 uV past 5 mV and -5 mV and 10 uV inside. Three of the bench's own checks have a case just past their limit, which must fail, and one just inside: a second channel with 0.31 and 0.29 V of drive against the 0.3 V on level, out 1.01 and 0.99 mV from the input at the end of a track, and out moving 51 and 49 uV across the held window. A garbled, missing, short or incomplete waveform, a dark channel and a channel still on after en falls must fail too. A behavioural stand-in block, tests/cases/pedestal_standin.spice with BSIM4 stand-in devices in pedestal_header.spice, is run through the whole command and reads its eight known pedestals, 5.010 mV the worst, and the hand value of its NMOS copy. The report of make mc500 is tested on corner folders written by the test: the worst pick of each figure in both orders, a tie, the statistics, each corner's runs and time, a sample missing, a stamped corner without runs, a missing, garbled or repeated stamp, runs that no stamp names, and a failed call of signoff, which prints the report and exits 1. A stand-in signoff on PATH that exits 3 shows that a corner's run keeps the status in its stamp.
 
 ## 11. Isolation
 
