@@ -149,7 +149,7 @@ slice:
 # Fixed-seed samples of the pedestal and bbm benches at tt and at the slowest
 # and fastest corners. The seeds are 1 to MC_SAMPLES, so the 40 of the
 # pedestal_mc row in CI are the first of them. Each corner is one call of
-# signoff in build/mc500/CORNER, about 5 core-hours, and leaves a stamp when
+# signoff in build/mc500/CORNER, about 4 core-hours, and leaves a stamp when
 # it ends, so that make takes an interrupted run up again at the next corner
 # without one. The report is written even where a row fails, and make then
 # fails.

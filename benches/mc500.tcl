@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# mc500.tcl : report of the mismatch samples of make mc500
+# mc500.tcl : corner runs and report of make mc500
 # ---------------------------------------------------------------------------
 
 namespace eval ::mc500 {
@@ -92,7 +92,7 @@ proc ::mc500::collect {folders bench figure} {
 # Corners
 # ---------------------------------------------------------------------------
 
-# The 500 samples of one corner take about 5 core-hours, so each corner is
+# The 500 samples of one corner take about 4 core-hours, so each corner is
 # one call of signoff in a folder of its own, and the stamp it leaves lets
 # make take the run up again at the first corner without one.
 proc ::mc500::run {corner samples jobs folder} {

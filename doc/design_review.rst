@@ -11,7 +11,8 @@ the first review has a fix, so none needs a reason for going without one.
 Corners are named by process, supply and temperature, as in ss_1v62_m40.
 
 The channel switch, the decoder slice, the select driver, the guard
-strips, the tiled blocks and the sizing engine are built so far. The tests
+strips, the vref decoupling, the sampling capacitor, the tiled blocks and
+the sizing engine are built so far. The tests
 and runs named below are listed with their state in the following table.
 
 .. list-table::
@@ -55,15 +56,22 @@ and runs named below are listed with their state in the following table.
        power-up case in which en is high from the start
      - exist
    * - Other block benches
-     - settle, isolation, pedestal, capacitance, moscap and droop
+     - settle, pedestal, powerup, isolation, capacitance, bottom_plate,
+       moscap and decap_ac
+     - exist
+   * - droop
+     - Droop of the held value
      - not built
    * - Sizing engine
      - Gate curves, conductance tables, finger counts, direct sweep and
        capacitor formulas, with their tcltest cases
      - exists
    * - Own checks
-     - Extraction discount, MOS capacitor check, layout check and their
-       tcltest cases
+     - Extraction discount and MOS capacitor check, with their tcltest
+       cases
+     - exist
+   * - Layout check
+     - make check-layout, with the guard_removed and shield_removed faults
      - not built
 
 2. First review of the plan
@@ -147,7 +155,7 @@ given in the following table.
        operating-point sweep with an ideal source at the boosted gate
        voltage.
      - For the leaf, as sw_ron and sw_op, which agree within 0.2 %, and
-       for the block as ron, 507 ohm at ss_1v62_m40. The block's own
+       for the block as ron, 519 ohm at ss_1v62_m40. The block's own
        operating-point check is not built.
    * - R6
      - The on-resistance tables use the wrong gate drive.
@@ -178,7 +186,9 @@ given in the following table.
      - tcltest cases of the check with a tied-off dummy, a declared
        capacitor at 0.9 V that is rejected and an undeclared device that is
        an error.
-     - No. The MOS capacitor check is not built.
+     - Yes. tests/moscap.test holds tied-off, cancelling and own-body
+       dummies that are listed, a capacitor at 0.9 V that is rejected and
+       an undeclared device with drain and source on one net that fails.
    * - R8
      - An NMOS C_B misses the 0.5 V rule in the on phase.
      - At ss_1v62_m40 with alpha = 0.85, an NMOS inversion capacitor is only
@@ -188,7 +198,9 @@ given in the following table.
        section 2.1).
      - The moscap_bias row, and the discount, which must handle every MIM
        device.
-     - No. Neither the moscap bench nor the discount is built. The lvs of
+     - Yes. moscap_bias reads 0.507 V at fs_1v62_m40 with vref at the
+       1.14 V bottom of its range, and every MIM device of the switch, the
+       capacitor unit, the array and the block is discounted. The lvs of
        ronmux_sw compares C_B as a cap_mim_m3_1 with the schematic.
    * - R9
      - Tie-offs break next to boosted nodes.
@@ -213,8 +225,8 @@ given in the following table.
        run at tt on one core (the architecture, section 8).
      - The CI time of each landing, and its split in the CI time table of
        the ronmux read-me, section 5.
-     - Yes. The first CI run with the extracted leaf took 4.4 minutes on
-       two cores, and its split is in the read-me.
+     - Yes. The CI run of commit 3049545 took 38 minutes on two cores,
+       and its split is in the read-me.
    * - R11
      - Off isolation has a thin margin.
      - Hand estimates give 1.4 to 1.9 fF of layout coupling per off switch
@@ -225,7 +237,9 @@ given in the following table.
        switch is kept as the fallback (the architecture, section 8).
      - The coupling of the extracted leaf, then the block isolation bench.
      - For the leaf, as sw_off, which measures 1.57 fF against the 1 fF
-       target. The block isolation bench is not built.
+       target, and for the block as isolation, -50.80 dB at fs_1v62_125
+       against -55 dB with in and out at 1.7 V. Both stand in the pending
+       list, and the series-shunt switch is not built.
    * - R12
      - The fault that deletes the discount is caught by a narrow margin.
      - Without the discount the capacitance bench reads about 1.040 pF
@@ -234,8 +248,8 @@ given in the following table.
      - The sampling capacitor is sized to 1.000 pF within 0.5 %, and
        c_sample is printed to four digits (the architecture, section 8).
      - The no_discount fault.
-     - No. The sampling capacitor, the discount and the capacitance bench
-       are not built.
+     - Yes. The capacitance row reads 1.0037 pF, and the no_discount
+       fault reads 1.0445 pF and is caught (CI run of commit 99e30b0).
 
 3. Second review of the plan
 ============================
@@ -276,7 +290,7 @@ following table.
        input driven around 1.7 V at 125 C, the off PMOS has a source-gate
        voltage of +0.08 V, and its conductance could bring the isolation to
        about -44 dB against the -55 dB limit.
-     - fixed for the leaf, block bench not built
+     - fixed for the leaf, not met in the block
      - The case held. The same pfet_01v8 had 2.5 uS of off conductance in
        the schematic with in and out at 1.7 V at ff_1v62_125, about -29 dB.
        The off conductance
@@ -285,20 +299,21 @@ following table.
        driven input and out both at 0.1 V and both at 1.7 V, which its
        pending row says.
      - 0.040 uS at fs_1v62_125 (sw_off), -56.5 dB by hand with the
-       coupling
+       coupling; the block reads -50.80 dB at fs_1v62_125 with in and out
+       at 1.7 V (isolation, pending)
    * - 3
      - The settling bench steps only between 0.1 V and 1.7 V. At
        ss_1v62_m40 a change from 0.1 V to a channel at 0.9 V stalls in
        phase 1, where the plain gate is about 80 kohm, and needs 11 to
        13 ns more after phase 2. The 16 ns budget leaves out the phase 2
        delay.
-     - not built yet
+     - fixed
      - The settle bench also steps from both extremes to mid-range inputs,
-       including the input of highest on-resistance (1.4 V at
-       ss_1v62_m40 for the present leaf). The slowest phase 2 delay is part
-       of the settling budget and gets a maximum. The rule stands in the
-       pending row of settling.
-     - none, the settle bench is not built
+       including the input of highest on-resistance at each corner (1.4 V
+       at ss_1v62_m40). The slowest phase 2 delay is part of the settling
+       budget, with a maximum of 7.0 ns (the block tiling note, section
+       9.3).
+     - 18.35 ns at ss_1v62_m40, the step from 0.1 to 1.4 V (settle)
    * - 4
      - en must be low at least once in every 5 us, but no width is given
        for each low pulse. If a 1 or 2 ns pulse does not restore the charge
@@ -317,14 +332,101 @@ following table.
        capacitors of the decoupling have too little gate bias for the
        0.5 V rule, yet every bench ties vref to vdd, so moscap_bias
        passes.
-     - not built yet
-     - The port table and the datasheet give the range of vref, and the
-       moscap run is made at its lowest value. If only vref = vdd is
-       supported, the port table and the datasheet say so. The rule stands
-       in the pending row of moscap_bias.
-     - none, the decoupling is not built
+     - fixed, datasheet not written
+     - The port table of the block gives vref as 1.14 to 1.98 V, and the
+       moscap run is made at 1.14 V, the bottom of the range that the
+       sizing engine writes into the sizes file.
+     - 0.507 V at fs_1v62_m40 (moscap_bias)
 
-4. Findings while building the sizing engine
+4. Findings on the decoupling, discount and signal rows
+=======================================================
+
+A later round of the review, the design review, section 3, covers the
+decoupling, the discount and the signal rows. Its five findings are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 22 6 21 18 16
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists yet
+   * - R13
+     - A 5 ps step limit would break the CI budget.
+     - At about 2 ms a time point a 20 s run covers 40 ns, while settle
+       holds at least 13 events (about 350 ns), pedestal runs at ten
+       corners and 40 samples and the block stress bench covers about
+       300 ns, about 100 core-minutes together.
+     - high
+     - The cause of the abort at 50 ps edges is found and shown once
+       outside CI on a single-event run. CI keeps its step limit and the
+       decoder's own edges, and every bench is timed per run before its
+       event list is chosen.
+     - The CI time table of the read-me and the edge-rate statement of the
+       switch's design note.
+     - Yes. The leaf stress benches step at 17 ps and complete with 50 ps
+       edges (the ronmux_sw design note, section 10, and test
+       stress-9.1), the block benches take the decoder slice's own edges,
+       and the time of each bench per run is in the read-me, section 5.
+       Four benches are over the 20 s budget and stand in the pending
+       list.
+   * - R14
+     - The planted MOS capacitor could never be caught.
+     - A capacitor with its gate on top is an undeclared device, so the
+       check stops, and signoff counts a crash as no catch.
+     - high
+     - The patch also declares top a capacitor net, so that its margin at
+       0.9 V is judged and rejected.
+     - The moscap_top fault.
+     - Yes. The fault reads 0.192 V at fs_1v62_m40 and fails moscap_bias
+       at every corner (CI run of commit 99e30b0).
+   * - R15
+     - The MOS capacitor check would flag or skip correct devices.
+     - Cancelling dummies were missing from the classes, and "rc"
+       extraction puts drain and source of some devices on two pieces of
+       one net, which a literal comparison passes over.
+     - medium
+     - The cancelling class is kept, and nets are compared without the
+       piece suffix.
+     - tcltest cases on the extracted leaf as a fixture.
+     - Yes. tests/moscap.test, cases moscap-2.1 to moscap-2.5, on the
+       extracted leaf.
+   * - R16
+     - Both capacitance faults could escape.
+     - Deleting the discount can leave a stale discounted netlist (1.00 pF,
+       not caught) or none at all (a crash), and removing a unit by
+       lowering the unit count lets the engine grow the other three to
+       12.75 um.
+     - medium
+     - The discount is replaced by a plain copy of the raw extraction, and
+       one unit is removed from layout and netlist with the unit side held
+       at 11.02 um.
+     - The no_discount and mim_shrunk faults.
+     - Yes. no_discount patches bin/discount into a copy and reads
+       1.0445 pF, and mim_shrunk reads 0.7545 pF. Both fail capacitance
+       (CI run of commit 99e30b0).
+   * - R17
+     - A hand check of the net pedestal cannot catch a factor of 2 or a
+       swapped sign.
+     - The net figure is the difference of an NMOS term and a PMOS term of
+       opposite sign, so a 10 % error in either term can flip its sign.
+     - medium
+     - Each device's injected charge is compared on its own, with the
+       other gate held, against half its channel charge plus its overlap
+       capacitance times its gate swing.
+     - The pedestal bench's second figure.
+     - Yes. The bench prints the charge of a copy of each device with the
+       other gate held, beside its hand value. Every term has the sign of
+       its hand value, the NMOS at 1.20 to 1.34 times and the PMOS at 1.37
+       to 1.71 times it, 2.4 times at two 125 C corners (the block tiling
+       note, section 10.4). tests/pedestal.test holds three hand values.
+
+5. Findings while building the sizing engine
 ============================================
 
 Two statements of the plan did not hold when the sizing engine was run

@@ -39,17 +39,17 @@ The tcltest suite is run by `tclsh tests/all.tcl`, which sources every tests/*.t
 
 ## 5. CI time
 
-CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 2671 s, 45 minutes, on commit 99e30b0 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME, on a machine where other work ran beside it, and ended with exit status 0. The times of its steps are given in the following table. The signoff groups printed their own times, and the rest is the remainder of the run.
+CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 2293 s, 38 minutes, on commit 3049545 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME, and ended with exit status 0. The times of its steps are given in the following table. The signoff groups printed their own times, and the rest is the remainder of the run.
 
 | step | time on two cores |
 |---|---|
-| layout build, sizing engine with 84 ngspice runs, tiling, extraction and discount, tcltest suite of 783 cases, drc and lvs of the 4:1 and 16:1 blocks | about 500 s |
-| signoff run: drc, lvs, pex | about 20 s |
-| signoff run: spec rows of the leaf and the block | 1903 s |
-| signoff run: six faults | 250 s |
-| .ci/run in all | 2671 s |
+| layout build, sizing engine with 84 ngspice runs, tiling, extraction and discount, tcltest suite of 791 cases, drc and lvs of the 4:1 and 16:1 blocks | about 360 s |
+| signoff run: drc, lvs, pex | about 16 s |
+| signoff run: spec rows of the leaf and the block | 1683 s |
+| signoff run: six faults | 226 s |
+| .ci/run in all | 2293 s |
 
-The isolation bench, added after the run of commit 50f1443, took the spec group from 1508 s to 1903 s.
+The CI run of commit 99e30b0 took 2671 s on a machine where other work ran beside it, with 1903 s in the spec group.
 
 The architecture, section 8, gives each bench 20 s a run at tt on one core. The block benches were timed at tt on one core on the discounted extraction of the block with its sampling capacitor, on a machine shared with other runs. The times are given in the following table, and the benches over the budget stand in the pending list.
 
