@@ -149,22 +149,23 @@ slice:
 # Fixed-seed samples of the pedestal and bbm benches at tt and at the slowest
 # and fastest corners. The seeds are 1 to MC_SAMPLES, so the 40 of the
 # pedestal_mc row in CI are the first of them. Each corner is one call of
-# signoff in build/mc500/CORNER, about 4 core-hours, and leaves a stamp when
-# it ends, so that make takes an interrupted run up again at the next corner
-# without one. The report is written even where a row fails, and make then
-# fails.
+# signoff in build/mc500/samplesN/CORNER, about 4 core-hours, and leaves a
+# stamp when it ends, so that make takes an interrupted run up again at the
+# next corner without one. The report is written even where a row fails,
+# and make then fails.
 MC_SAMPLES := 500
 MC_CORNERS := tt ss_1v62_m40 ff_1v98_m40
 MC_JOBS    := 2
-MC_FOLDERS := $(patsubst %,build/mc500/%,$(MC_CORNERS))
+MC_RUNS    := build/mc500/samples$(MC_SAMPLES)
+MC_FOLDERS := $(patsubst %,$(MC_RUNS)/%,$(MC_CORNERS))
 MC_BENCHES := benches/pedestal.tcl benches/pedestal_block.sp benches/bbm.tcl benches/bbm_block.sp benches/stress.tcl
 
 mc500: $(patsubst %,%/stamp,$(MC_FOLDERS))
 	@tclsh benches/mc500.tcl report $(MC_SAMPLES) $(MC_FOLDERS) > build/mc500/report.md; \
 	status=$$?; cat build/mc500/report.md; exit $$status
 
-build/mc500/%/stamp: $(DISCOUNTED) $(MC_BENCHES) signoff/ronmux8.toml
-	tclsh benches/mc500.tcl run $* $(MC_SAMPLES) $(MC_JOBS) build/mc500/$*
+$(MC_RUNS)/%/stamp: $(DISCOUNTED) $(MC_BENCHES) signoff/ronmux8.toml
+	tclsh benches/mc500.tcl run $* $(MC_SAMPLES) $(MC_JOBS) $(MC_RUNS)/$*
 
 clean:
 	rm -rf build

@@ -336,7 +336,7 @@ The ten corners took 3 min 40 s together, 22 s a run, and the 41 runs of the mis
 
 ### 10.6 make mc500
 
-make mc500 runs the pedestal and bbm benches with 500 samples at tt, ss_1v62_m40 and ff_1v98_m40 outside CI, one call of `signoff sim signoff/ronmux8.toml pedestal bbm --corner CORNER --samples 500 -j 2 --out build/mc500/CORNER` a corner, through `tclsh benches/mc500.tcl run`. A corner takes about 4 to 5 core-hours, more than a working session on two cores gives, so each call writes a stamp in its folder when it ends, with the corner, the commit, the wall time, signoff's exit status and the command. make runs only the corners without a stamp, and runs a corner again when the extraction, the two benches or the configuration change. `tclsh benches/mc500.tcl report` then writes build/mc500/report.md. It gives each corner's commit, command, runs and time, and for each bench, figure and corner the nominal run, the mean and sample sigma of the 500 samples, mean - 3 sigma and mean + 3 sigma, the worst sample and its seed, and the same statistics over seeds 1 to 40, the samples of the pedestal_mc row in CI. The worst pedestal is the largest magnitude and the worst gap the least. A folder without its stamp, a stamp that can't be read and a sample without its figure fail the report. Where signoff failed at a corner, the report is still written and make then fails.
+make mc500 runs the pedestal and bbm benches with 500 samples at tt, ss_1v62_m40 and ff_1v98_m40 outside CI, one call of `signoff sim signoff/ronmux8.toml pedestal bbm --corner CORNER --samples 500 -j 2 --out build/mc500/samples500/CORNER` a corner, through `tclsh benches/mc500.tcl run`. A corner takes about 4 to 5 core-hours, more than a working session on two cores gives, so each call writes a stamp in its folder when it ends, with the corner, the commit, the wall time, signoff's exit status and the command. make runs only the corners without a stamp, and runs a corner again when the extraction, the two benches or the configuration change. `tclsh benches/mc500.tcl report` then writes build/mc500/report.md. It gives each corner's commit, command, runs and time, and for each bench, figure and corner the nominal run, the mean and sample sigma of the 500 samples, mean - 3 sigma and mean + 3 sigma, the worst sample and its seed, and the same statistics over seeds 1 to 40, the samples of the pedestal_mc row in CI. The worst pedestal is the largest magnitude and the worst gap the least. A folder without its stamp, a stamp that can't be read and a sample without its figure fail the report. Where signoff failed at a corner, the report is still written and make then fails.
 
 The slowest and fastest corners were taken from the bbm bench at all ten corners: the turn-on after a select change was longest at ss_1v62_m40 and shortest at ff_1v98_m40, 2.678 and 1.255 ns in the run of section 10.2, which also gave the smallest gap, 0.567 ns, at ff_1v98_m40.
 
