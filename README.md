@@ -63,7 +63,7 @@ The architecture, section 8, gives each bench 20 s a run at tt on one core. The 
 | pedestal | 18.6 to 21.3 s | `signoff sim`, extraction included |
 | powerup | 14.1 to 16.3 s | ngspice alone, before the capacitor was placed |
 
-The ron bench takes two edges for each of 17 inputs on 8 channels, and the 1 pF on out lengthens each edge's settling. The block is extracted with capacitance only, since with wire resistance the same benches took 236, 96 and 199 s before the capacitor was placed. The sw_refresh bench of the leaf simulates 50 us and takes about 60 s per run on one core, so it runs at the two slow corners only. The pedestal_mc row runs 40 samples at tt, and make mc500, outside CI, runs 500 at three corners, about 4 core-hours a corner, as one call of signoff a corner that make takes up again at the first corner not yet run.
+The ron bench takes two edges for each of 17 inputs on 8 channels, and the 1 pF on out lengthens each edge's settling. The block is extracted with capacitance only, since with wire resistance the same benches took 236, 96 and 199 s before the capacitor was placed. The sw_refresh bench of the leaf simulates 50 us and takes about 60 s per run on one core, so it runs at the two slow corners only. The pedestal_mc row runs 40 samples at tt, and make mc500, outside CI, runs 500 at three corners, 3.4 core-hours a corner at tt, as one call of signoff a corner that make takes up again at the first corner not yet run.
 
 ## 6. Repository
 

@@ -340,7 +340,14 @@ make mc500 runs the pedestal and bbm benches with 500 samples at tt, ss_1v62_m40
 
 The slowest and fastest corners were taken from the bbm bench at all ten corners: the turn-on after a select change was longest at ss_1v62_m40 and shortest at ff_1v98_m40, 2.678 and 1.255 ns in the run of section 10.2, which also gave the smallest gap, 0.567 ns, at ff_1v98_m40.
 
-The 500-sample run has not been made at any corner. It holds 3,006 runs, 501 of each bench at each corner with the nominal one. The target was run with two samples at tt, `make mc500 MC_SAMPLES=2 MC_CORNERS=tt` on the working tree of commit 5dff7b2 with this target's changes, whose six runs took 41 s of wall time on two cores, 13.7 core-seconds a run. Its samples 1 and 2 read -1.1217 and -1.2843 mV, the pedestals of samples 1 and 2 of the pedestal_mc row in the run of section 10.2, and its nominal runs read that run's -1.0634 mV and 0.8184 ns. At that rate a corner takes 3.8 core-hours.
+The 500 samples have been run at tt only, by `make mc500 MC_CORNERS=tt` on commit a2fb390, and ss_1v62_m40 and ff_1v98_m40 remain. The call took 6,099 s of wall time on two cores for its 1,002 runs, 12.2 core-seconds a run, so each of the two corners left takes about 3.4 core-hours. Its report is given in the following table, in mV for the pedestal and ns for the gap, with the same statistics over seeds 1 to 40 beside it.
+
+| figure | nominal | mean of 500 | sigma | mean - 3 sigma | mean + 3 sigma | worst | seed | mean of 40 | sigma of 40 | mean - 3 sigma of 40 | mean + 3 sigma of 40 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pedestal | -1.0634 | -1.1758 | 0.0771 | -1.4070 | -0.9446 | -1.5181 | 337 | -1.1630 | 0.0662 | -1.3617 | -0.9643 |
+| gap | 0.8184 | 0.8001 | 0.0161 | 0.7518 | 0.8483 | 0.7548 | 488 | 0.7995 | 0.0163 | 0.7506 | 0.8485 |
+
+The first 40 samples read the pedestal_mc row of section 10.3 to the last digit. Their sigma of the pedestal is 14 % below that of all 500, which moves mean - 3 sigma from -1.362 to -1.407 mV, still 3.6 mV inside the limit. The worst of the 500 samples, -1.518 mV at seed 337, lies 4.4 sigma from the mean and 0.111 mV past mean - 3 sigma, so the figure of the worst of eight channels has a longer tail than a normal distribution. It is still 3.5 mV inside the limit. The gap's sigma over 40 samples is that of the 500 within 2 %, and its least sample, 0.755 ns, keeps the break-before-make gap well above zero at tt.
 
 ### 10.7 Tests
 
