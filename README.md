@@ -51,7 +51,7 @@ CI must end within 60 minutes on a machine of two cores. The whole of .ci/run to
 
 The CI run of commit 99e30b0 took 2671 s on a machine where other work ran beside it, with 1903 s in the spec group.
 
-The architecture, section 8, gives each bench 20 s a run at tt on one core. The block benches were timed at tt on one core on the discounted extraction of the block with its sampling capacitor, on a machine shared with other runs. The times are given in the following table, and the benches over the budget stand in the pending list.
+The architecture, section 8, gives each bench 20 s a run at tt on one core. The block benches were timed at tt on one core on the discounted extraction of the block with its sampling capacitor and the previous decoder slice (commit 99e30b0 and before), on a machine shared with other runs. They were not timed again with the present slice. The times are given in the following table, and the benches over the budget stand in the pending list.
 
 | bench | time at tt, one core | how timed |
 |---|---|---|

@@ -253,7 +253,7 @@ At ss_1v62_m40 the hand figure from phase 2 falls 0.16 ns (0.9 %) short of the b
 
 ### 9.5 Run time and tests
 
-Each part was timed with `time` on one thread at tt, as the command that signoff called: 11.6 to 19.6 s in two rounds of the five parts on the shared machine, 13.9 s the median. About 2.5 s of a part is the loading of the models, as a run of 1 ns showed. One call of the five parts therefore takes about 70 s at tt, over the 20 s budget of a run in the architecture, section 8, and the bench stands in the pending list for it. In the signoff run of the ten corners, 50 parts on one core, each took 11 to 21 s, 13 minutes in all.
+Each part was timed with `time` on one thread at tt, as the command that signoff called, with the previous decoder slice: 11.6 to 19.6 s in two rounds of the five parts on the shared machine, 13.9 s the median. About 2.5 s of a part is the loading of the models, as a run of 1 ns showed. One call of the five parts therefore takes about 70 s at tt, over the 20 s budget of a run in the architecture, section 8, and the bench stands in the pending list for it. In the signoff run of the ten corners, 50 parts on one core, each took 11 to 21 s, 13 minutes in all.
 
 tests/settle.test holds the event table to the cases above, and judges waveforms of known shape in tests/cases: an entry 25.01 ns after the edge that reads past the limit and one at 24.99 ns that does not, two events in both orders for each of the worst picks, an entry after a second excursion, and a waveform that is missing, garbled, short, without a phase2 column, never settled, never stepped, with a phase2 line that never rises or with its source off its level, each of which must fail. Stand-in blocks of known resistance, delay and load run through the whole command: 12.36 ns by hand at every event, a channel that settles at 25.20 ns by hand and is picked as the worst, a channel that never conducts, and blocks without their phase lines, missing or garbled, which fail.
 
@@ -330,7 +330,7 @@ The design review estimated -4.2 and +1.8 mV from the two devices at tt and -3.5
 
 ### 10.5 Run time
 
-One run of the bench at tt took 18.6, 20.4 and 21.3 s of wall time by `time signoff sim signoff/ronmux8.toml pedestal --corner tt --samples 0 -j 1`, with one ngspice thread, and ngspice alone took 14.3 to 20.2 s in four runs of the same deck. The machine was shared with other runs at a load of 2 to 2.5, and the spread is that of the machine, since every run had the same 2,017 time points. The bench is therefore at the 20 s budget of the architecture, section 8, not inside it with margin. The device copies take about 1.5 s of it. With trtol at 3 the run had 1,760 time points and came within 57 uV of the reltol 1e-6 run at tt.
+With the previous decoder slice, one run of the bench at tt took 18.6, 20.4 and 21.3 s of wall time by `time signoff sim signoff/ronmux8.toml pedestal --corner tt --samples 0 -j 1`, with one ngspice thread, and ngspice alone took 14.3 to 20.2 s in four runs of the same deck. The machine was shared with other runs at a load of 2 to 2.5, and the spread is that of the machine, since every run had the same 2,017 time points. The bench is therefore at the 20 s budget of the architecture, section 8, not inside it with margin. The device copies take about 1.5 s of it. With trtol at 3 the run had 1,760 time points and came within 57 uV of the reltol 1e-6 run at tt.
 
 The ten corners took 3 min 40 s together, 22 s a run, and the 41 runs of the mismatch row 13 min 34 s, 19.9 s a run.
 
