@@ -454,3 +454,21 @@ against the kit. They are given in the following table.
        at ff_1v62_m40, past the 15 % agreement.
      - The schematic gives every device of two fingers its nf, which LVS
        accepts, and the direct sweep writes the sized gate the same way.
+
+6. Findings at the crossings
+============================
+
+One crossing of the kit's passive corners with typical transistors was
+run on the extracted block. It is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - What was found
+     - State
+   * - capacitance at tt with the kit's low and high passive corners
+     - 0.8789 and 1.1375 pF against 0.97 to 1.03 pF, from the 12 % spread
+       of cap_mim_m3_1 itself
+     - listed in the pending list, not mended
