@@ -39,17 +39,17 @@ The tcltest suite is run by `tclsh tests/all.tcl`, which sources every tests/*.t
 
 ## 5. CI time
 
-CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 2293 s, 38 minutes, on commit 3049545 in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME, and ended with exit status 0. The times of its steps are given in the following table. The signoff groups printed their own times, and the rest is the remainder of the run.
+CI must end within 60 minutes on a machine of two cores. The whole of .ci/run took 3190 s, 53 minutes, on commit d75d9da in a fresh clone, held to two cores by `taskset -c 0,1` and with an empty HOME, and ended with exit status 0. The times of its steps are given in the following table. The signoff groups printed their own times, and the rest is the remainder of the run.
 
 | step | time on two cores |
 |---|---|
-| layout build, sizing engine with 84 ngspice runs, tiling, extraction and discount, tcltest suite of 791 cases, drc and lvs of the 4:1 and 16:1 blocks | about 360 s |
-| signoff run: drc, lvs, pex | about 16 s |
-| signoff run: spec rows of the leaf and the block | 1683 s |
-| signoff run: six faults | 226 s |
-| .ci/run in all | 2293 s |
+| layout build, sizing engine with 84 ngspice runs, tiling, extraction and discount, tcltest suite of 791 cases, drc and lvs of the 4:1 and 16:1 blocks | about 423 s |
+| signoff run: drc, lvs, pex | about 20 s |
+| signoff run: spec rows of the leaf and the block | 2456 s |
+| signoff run: six faults | 291 s |
+| .ci/run in all | 3190 s |
 
-The CI run of commit 99e30b0 took 2671 s on a machine where other work ran beside it, with 1903 s in the spec group.
+The run of commit 3049545 took 2293 s in the same way, with 1683 s in the spec group and 226 s in the faults. No file that the spec group or the faults simulate changed between the two commits, and the cause of the longer run was not traced. The margin to the hour is 7 minutes on the later run. The CI run of commit 99e30b0 took 2671 s on a machine where other work ran beside it, with 1903 s in the spec group.
 
 The architecture, section 8, gives each bench 20 s a run at tt on one core. The block benches were timed at tt on one core on the discounted extraction of the block with its sampling capacitor and the previous decoder slice (commit 99e30b0 and before), on a machine shared with other runs. They were not timed again with the present slice. The times are given in the following table, and the benches over the budget stand in the pending list.
 
