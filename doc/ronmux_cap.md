@@ -49,7 +49,7 @@ The rows of the capacitor were measured by `signoff sim signoff/ronmux8.toml cap
 
 The capacitance bench drives out with 1 V of AC at 1 MHz, holds top at 0.9 V and AC ground, and reads c_sample from the current in top's source, so the bottom plate's own parasitic does not enter it. On Magic's extraction without the discount it read 1.0445 pF. By hand, the model's 1000.5 fF and the 5.57 fF of wiring that the discount keeps between top and out give 1006.1 fF, 0.24 % above the bench. The 2.4 fF between them was not traced.
 
-The capacitance row is not met at the kit's low and high MIM corners. With typical transistors at 1.8 V and 27 C and every resistor and capacitor of the kit at its low corner, the bench reads 0.8789 pF, and with them at the high corner 1.1375 pF, against 0.97 to 1.03 pF. These figures come from `signoff sim signoff/ronmux8_passives.toml capacitance --corner tt,tt_passives_low,tt_passives_high` on the discounted extraction built from commit 1183863, which read 1.0037 pF at tt in the same run. The kit's parameter files move the area coefficient of cap_mim_m3_1 from 2.0 fF/um2 to 1.78 and 2.23 fF/um2 at these corners, so the device alone spreads by about 12 %, four times the window of the row. The specification names that device for the sampling capacitor, and no size or layout of the array meets the row there. The miss stands in the pending list.
+The capacitance row is not met at the kit's low and high MIM corners. With typical transistors at 1.8 V and 27 C and every resistor and capacitor of the kit at its low corner, the bench reads 0.8789 pF, and with them at the high corner 1.1375 pF, against 0.97 to 1.03 pF. These figures come from `signoff sim signoff/ronmux8_passives.toml capacitance --corner tt,tt_passives_low,tt_passives_high` on the discounted extraction built from commit 1183863, which read 1.0037 pF at tt in the same run. The kit's parameter files move the area coefficient of cap_mim_m3_1 from 2.0 fF/um2 to 1.78 and 2.23 fF/um2 at these corners, so the device alone moves by about 12 % each way, four times the 3 % that the row allows either side of 1.00 pF. The specification names that device for the sampling capacitor, and no size or layout of the array meets the row there. The miss stands in the pending list.
 
 The bottom_plate bench predicts the sheet of 23.40 um square over the shield with the met3 over met2 coefficients of the technology file, 86.19 aF/um2 and 69.85 aF/um, and compares the prediction with the sum of every extracted capacitor on the bottom plate except the one to top. A test holds the sum to the hand sum of the extraction's two terms, 49.77 fF to vss and 3.69 fF to the substrate under the tab and the sheet's edge.
 
